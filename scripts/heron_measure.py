@@ -166,6 +166,11 @@ def check_codes(vref_by_code):
         raise MeasureError(f"{len(values)} codes, expected {CODES}")
     if not all(math.isfinite(value) for value in values):
         raise MeasureError("VREF table holds a value that is not finite")
+
+    # Reject neighbours with the same value, which a sweep that stopped short leaves behind
+    for code in range(CODES - 1):
+        if values[code] == values[code + 1]:
+            raise MeasureError(f"codes {code} and {code + 1} hold the same value {values[code]!r}")
     return values
 
 
@@ -283,6 +288,10 @@ def command_dac(args):
         print_figure(name, value)
 
 
+def command_dnl(args):
+    print_figure("dnl_max_lsb", dac_figures(read_code_table(args.file))["dnl_max_lsb"])
+
+
 def command_search(args):
     values = read_code_table(args.file)
     code = search_code(values, args.threshold)
@@ -309,6 +318,10 @@ def main(argv=None):
     dac = commands.add_parser("dac", help="step, DNL and span from VREF by code")
     dac.add_argument("file")
     dac.set_defaults(run=command_dac)
+
+    dnl = commands.add_parser("dnl", help="largest DNL alone, for a tap voltage by code")
+    dnl.add_argument("file")
+    dnl.set_defaults(run=command_dnl)
 
     search = commands.add_parser("search", help="the controller's search on VREF by code")
     search.add_argument("file")

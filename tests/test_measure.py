@@ -135,6 +135,29 @@ class DacTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.dac_figures([1.2] * 32)
 
+    def test_repeated_value_fails(self):
+        # Code 1's value copied into code 0, as a sweep that stopped short leaves it
+        values = measure.read_code_table(case("repeated_value.txt"))
+        with self.assertRaises(measure.MeasureError):
+            measure.dac_figures(values)
+        with self.assertRaises(measure.MeasureError):
+            measure.search_code(values)
+        values = linear()
+        values[13] = values[12]
+        with self.assertRaises(measure.MeasureError):
+            measure.dac_figures(values)
+
+    def test_falling_tap_voltage(self):
+        # Steps of -2 mV with -2.9 mV at code 5, -1.5 at 12 and -1.6 at 20; the mean stays -2 mV
+        steps = [-2e-3] * 31
+        steps[5], steps[12], steps[20] = -2.9e-3, -1.5e-3, -1.6e-3
+        values = [0.9]
+        for step in steps:
+            values.append(values[-1] + step)
+        for table in (values, values[::-1]):
+            with self.subTest(first=table[0]):
+                self.assertAlmostEqual(measure.dac_figures(table)["dnl_max_lsb"], 0.45, places=9)
+
 
 class TcTest(unittest.TestCase):
 
@@ -322,6 +345,11 @@ class CommandLineTest(unittest.TestCase):
         self.assertAlmostEqual(figures["step_mv"], 2.5, places=5)
         self.assertAlmostEqual(figures["dnl_max_lsb"], 0.44, places=5)
 
+    def test_dnl(self):
+        figures = self.figures(self.run_script("dnl", case("dac_low_step_reversed.txt")))
+        self.assertEqual(sorted(figures), ["dnl_max_lsb"])
+        self.assertAlmostEqual(figures["dnl_max_lsb"], 0.4, places=5)
+
     def test_search(self):
         figures = self.figures(self.run_script("search", case("search_glitch_high.txt")))
         self.assertEqual(figures["code"], 15)
@@ -342,7 +370,8 @@ class CommandLineTest(unittest.TestCase):
         for args in (("dac", case("missing.txt")), ("dac", case("short.txt")),
                      ("search", case("garbled.txt")), ("tc", case("empty.txt")),
                      ("tc", case("tc_one_point.txt")), ("loop", case("garbled.txt")),
-                     ("loop", case("missing.txt")), ("nothing", case("tc_five.txt"))):
+                     ("loop", case("missing.txt")), ("nothing", case("tc_five.txt")),
+                     ("dnl", case("garbled.txt")), ("dnl", case("repeated_value.txt"))):
             with self.subTest(args=args):
                 result = self.run_script(*args)
                 self.assertNotEqual(result.returncode, 0)
