@@ -4,7 +4,7 @@ CONFIG := signoff/heron_trim.toml
 TRIM_NT := 58
 TRIM_NB := 465
 
-.PHONY: all rtl netlists trim core test unit signoff clean
+.PHONY: all rtl netlists trim core test unit signoff crossings mismatch clean
 
 all: rtl netlists
 
@@ -37,6 +37,15 @@ unit:
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Records outside CI, written to doc/
+JOBS ?= 4
+
+crossings: all
+	python3 scripts/records.py crossings --jobs $(JOBS)
+
+mismatch: all
+	python3 scripts/records.py mismatch --jobs $(JOBS) --samples 100
 
 clean:
 	rm -rf build

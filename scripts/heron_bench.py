@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Deck runs for command benches"""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.I | re.M)
+
+
+class DeckError(Exception):
+    pass
+
+
+def expand(path):
+    """Deck text with every $ROOT include inlined, because ngspice does not know $ROOT."""
+    text = pathlib.Path(path).read_text()
+    return INCLUDE.sub(lambda match: expand(ROOT / match.group(1)), text)
+
+
+def compose(deck, extra="", netlist=None):
+    """A bench deck from benches/ with signoff's header and netlist placed after its title."""
+    title, body = expand(ROOT / "benches" / deck).split("\n", 1)
+    return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {netlist or os.environ['SIGNOFF_NETLIST']}", extra, body])
+
+
+def simulate(work, name, text, echo=("opcheck:",)):
+    """Run one deck in batch mode and return its exit code and log."""
+    deck = pathlib.Path(work) / f"{name}.sp"
+    deck.write_text(text)
+    print(f"bench: running {name}", flush=True)
+    with open(deck.with_suffix(".log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=log,
+                                stderr=subprocess.STDOUT, check=False)
+    output = deck.with_suffix(".log").read_text(errors="replace")
+    for line in output.splitlines():
+        if line.startswith(echo):
+            print(f"{name}: {line}", flush=True)
+    return result.returncode, output
+
+
+def simulate_checked(work, name, text, echo=("opcheck:",)):
+    code, output = simulate(work, name, text, echo)
+    if code != 0 or re.search(r"^Error", output, re.M):
+        raise DeckError(f"{name}: ngspice failed, see {pathlib.Path(work) / (name + '.log')}")
+    return output
