@@ -1,10 +1,11 @@
 # heron-trim
 
 CONFIG := signoff/heron_trim.toml
+PYTHON_EXE ?= python3
 TRIM_NT := 58
 TRIM_NB := 465
 
-.PHONY: all rtl netlists trim core test unit signoff clean
+.PHONY: all rtl netlists layout plot trim core test unit signoff clean
 
 all: rtl netlists
 
@@ -21,6 +22,17 @@ netlists: spice/trim_array.spice
 spice/trim_array.spice: scripts/gen_trim_array.py Makefile
 	python3 scripts/gen_trim_array.py --nt $(TRIM_NT) --nb $(TRIM_NB) -o $@
 
+# Trim array layout, drawn for the same unit counts
+layout: build/gds/trim_array.gds
+
+build/gds/trim_array.gds: scripts/draw_trim_array.py Makefile
+	mkdir -p build/gds
+	$(PYTHON_EXE) scripts/draw_trim_array.py --nt $(TRIM_NT) --nb $(TRIM_NB) -o $@
+
+# Picture of the layout for the documents
+plot: build/gds/trim_array.gds
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/trim_array.gds doc/trim_array_layout.png
+
 # Whole macro trimmed at typical
 trim: all
 	signoff sim $(CONFIG) trim --corner tt
@@ -35,7 +47,8 @@ test: unit signoff
 unit:
 	python3 -m unittest discover -s tests -v
 
-signoff: all
+signoff: all layout
+	signoff run signoff/trim_array.toml
 	signoff run $(CONFIG)
 
 clean:
