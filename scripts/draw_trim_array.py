@@ -282,9 +282,10 @@ def draw(top_units, bottom_units):
         else:
             compact[tap] = string_top + 0.9 + (tap - TAPS // 2) * TRACK
 
-    top_label_y = (pairs + 1) * PITCH_Y + 3.81 + 1.0
     # Assign channel tracks so that no two links on one track overlap
+    top_label_y = (pairs + 1) * PITCH_Y + 3.81 + 1.0
     track_x = {}
+    edges = {}
     for side, items in segments.items():
         spans = []
         for a, b, tap in items:
@@ -292,6 +293,7 @@ def draw(top_units, bottom_units):
             spans.append((min(a[1], y2), max(a[1], y2), a, b, tap))
         spans.sort(key=lambda s: s[0])
         tracks = []
+        step = -TRACK if side == "left" else TRACK
         for low_y, high_y, a, b, tap in spans:
             for index, last in enumerate(tracks):
                 if low_y > last + 2 * TRACK:
@@ -300,7 +302,6 @@ def draw(top_units, bottom_units):
             else:
                 index = len(tracks)
                 tracks.append(high_y)
-            step = -TRACK if side == "left" else TRACK
             x = (left_channel if side == "left" else right_channel) + index * step
             drawing.vwire(METAL3, x, low_y, high_y)
             for end in (a, b):
@@ -311,8 +312,8 @@ def draw(top_units, bottom_units):
                 drawing.label(METAL3, x, high_y, "TOP")
             elif tap is not None:
                 track_x[tap] = x
-        if side == "right":
-            right_edge = right_channel + (len(tracks) - 1) * TRACK
+        edges[side] = (left_channel if side == "left" else right_channel) + max(0, len(tracks) - 1) * step
+    right_edge = edges["right"]
     for tap, x in track_x.items():
         drawing.via(x, compact[tap], 3, 4)
 
@@ -396,7 +397,7 @@ def draw(top_units, bottom_units):
              array_right + 1.0 + ring_width, (high * PITCH_Y) + 3.81 + 1.0 + ring_width)
     outer_low = min(inner[1], tree_bottom) - 3.0
     outer_high = max(inner[3], tree_top) + 2.0
-    outer = (left_channel - 10 * TRACK - ring_width, outer_low - ring_width,
+    outer = (edges["left"] - 2.0 - ring_width, outer_low - ring_width,
              tree_right + 1.0 + ring_width, outer_high + ring_width)
     for ring in (inner, outer):
         tie_ring(drawing, *ring, ring_width)
