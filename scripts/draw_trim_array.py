@@ -18,11 +18,9 @@ TAPS = 1 << BITS
 STRING = TAPS - 1
 
 # Layers (sg13g2.map)
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
-PSD = (14, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
@@ -31,8 +29,10 @@ NWELL = (31, 0)
 THICKGATEOX = (44, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2), METAL5: (67, 2)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25)}
 
 # Resistor grid in um; the rppd unit spans -0.2..2.2 by -0.61..3.81
 PITCH_X = 3.2
@@ -50,8 +50,11 @@ VIA = 0.19
 PAD = 0.29
 WIDE_PAD = 0.4
 
-# Tap tree in um; one transmission gate per TREE_PITCH at the first level
+# Tap tree in um; the first level has two columns, even taps in the first and odd taps in the
+# second, raised by ODD_RAISE, with one row of each per TREE_PITCH
 TREE_PITCH = 6.5
+ODD_RAISE = 1.5
+TREE_CLEARANCE = 1.0
 GATE_T_X = 1.0
 GATE_TB_X = 2.6
 INPUT_Y = 0.65
@@ -91,8 +94,8 @@ class Drawing:
 
     def via(self, x, y, lower, upper):
         # Stack vias from Metal(lower) to Metal(upper) with a pad on every level
-        metals = [METAL1, METAL2, METAL3, METAL4]
-        vias = [VIA1, VIA2, VIA3]
+        metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
+        vias = [VIA1, VIA2, VIA3, VIA4]
         for level in range(lower, upper):
             self.pad(vias[level - 1], x, y, VIA)
             self.pad(metals[level - 1], x, y, PAD if level == 1 else WIDE_PAD)
@@ -323,70 +326,110 @@ def draw(top_units, bottom_units):
         drawing.vwire(METAL2, x, y, compact[tap])
         drawing.via(x, compact[tap], 2, 4)
 
-    # Fan the tracks out to the pitch of the tap tree
-    centre = head_y(0, False) / 2 + head_y(0, True) / 2
+    # Rows of the first level, clear of the compact tracks above and below the string
+    rows_below = TAPS // 4
+    low_row = compact[0] - TREE_CLEARANCE - ODD_RAISE
+    high_row = compact[TAPS - 1] + TREE_CLEARANCE
+    row_y = [low_row - (rows_below - 1 - row) * TREE_PITCH if row < rows_below
+             else high_row + (row - rows_below) * TREE_PITCH for row in range(TAPS // 2)]
+    tree_y = {tap: row_y[tap // 2] + (ODD_RAISE if tap % 2 else 0.0) for tap in range(TAPS)}
+
+    # Fan the tracks out to the rows; even taps continue on Metal4, odd taps on Metal5
     fan_left = right_edge + 2.0
-    tree_y = {tap: centre + (tap - (TAPS - 1) / 2) * TREE_PITCH for tap in range(TAPS)}
     fan_x = {}
     for tap in range(TAPS):
         slot = tap if tap < TAPS // 2 else TAPS - 1 - tap
         fan_x[tap] = fan_left + slot * TRACK
     tree_left = fan_left + (TAPS // 2) * TRACK + 1.0 - TIE_X
+    odd_left = tree_left + COLUMN_WIDTH
     for tap in range(TAPS):
         x_tap = taps[tap][0]
         drawing.hwire(METAL4, x_tap, fan_x[tap], compact[tap])
-        if abs(tree_y[tap] - compact[tap]) < 1.0:
-            drawing.vwire(METAL4, fan_x[tap], compact[tap], tree_y[tap])
+        drawing.via(fan_x[tap], compact[tap], 3, 4)
+        drawing.vwire(METAL3, fan_x[tap], compact[tap], tree_y[tap])
+        if tap % 2:
+            drawing.via(fan_x[tap], tree_y[tap], 3, 5)
+            drawing.hwire(METAL5, fan_x[tap], odd_left - 0.1, tree_y[tap])
         else:
-            drawing.via(fan_x[tap], compact[tap], 3, 4)
-            drawing.vwire(METAL3, fan_x[tap], compact[tap], tree_y[tap])
             drawing.via(fan_x[tap], tree_y[tap], 3, 4)
-        drawing.hwire(METAL4, fan_x[tap], tree_left - 0.1, tree_y[tap])
+            drawing.hwire(METAL4, fan_x[tap], tree_left - 0.1, tree_y[tap])
 
-    # Tap tree, one column of transmission gates for each level
+    # Transmission gates of every level: (column, origin, lower branch)
+    levels = [[(0 if tap % 2 == 0 else 1, tree_y[tap] - INPUT_Y, tap % 2 == 0) for tap in range(TAPS)]]
+    joins = []
+    for level in range(1, BITS):
+        gates = levels[-1]
+        outputs = []
+        for index in range(0, len(gates), 2):
+            lower, upper = gates[index], gates[index + 1]
+            if level == 1:
+                outputs.append(upper[1] + OUTPUT_Y)
+            else:
+                outputs.append((lower[1] + upper[1]) / 2 + OUTPUT_Y)
+            joins.append((level, lower, upper, outputs[-1]))
+        column = level + 1
+        levels.append([(column, y - INPUT_Y, index % 2 == 0) for index, y in enumerate(outputs)])
+    origins = [gate[1] for gates in levels for gate in gates]
+    tree_bottom = min(origins) - 3.0
+    tree_top = max(origins) + 8.0
+    vdd_y = tree_top - 1.0
+
+    def column_x(column):
+        return tree_left + column * COLUMN_WIDTH
+
+    # Tap tree
     nmos = drawing.pcell("nmosHV", {"w": "20u", "l": "0.45u", "ng": "4"})
     pmos = drawing.pcell("pmosHV", {"w": "1u", "l": "0.45u", "ng": "1"})
-    inputs = [tree_y[tap] - INPUT_Y for tap in range(TAPS)]
-    tree_bottom = min(inputs) - 3.0
-    tree_top = max(inputs) + 8.0
-    vdd_y = tree_top - 1.0
-    for level in range(1, BITS + 1):
-        bit = level - 1
-        x0 = tree_left + (level - 1) * COLUMN_WIDTH
-        origins = inputs
-        outputs = []
-        for index, y0 in enumerate(origins):
-            transmission_gate(drawing, nmos, pmos, x0, y0, index % 2 == 0)
-        for index in range(0, len(origins), 2):
-            y_low, y_high = origins[index] + OUTPUT_Y, origins[index + 1] + OUTPUT_Y
-            drawing.vwire(METAL3, x0 + OUTPUT_X, y_low, y_high)
-            drawing.via(x0 + OUTPUT_X, y_low, 2, 3)
-            drawing.via(x0 + OUTPUT_X, y_high, 2, 3)
-            outputs.append((y_low + y_high) / 2)
+    for gates in levels:
+        for column, y0, lower_branch in gates:
+            transmission_gate(drawing, nmos, pmos, column_x(column), y0, lower_branch)
+            if column == 1:
+                drawing.via(column_x(column) - 0.1, y0 + INPUT_Y, 4, 5)
 
-        # Gate buses on Metal4
-        bus_low = min(origins) + 5.0
+    # Join each pair and carry it to the next level, from the upper gate's output at the first level
+    for level, lower, upper, y_next in joins:
+        x_lower = column_x(lower[0]) + OUTPUT_X
+        x_upper = column_x(upper[0]) + OUTPUT_X
+        y_lower, y_upper = lower[1] + OUTPUT_Y, upper[1] + OUTPUT_Y
+        drawing.via(x_lower, y_lower, 2, 3)
+        drawing.via(x_upper, y_upper, 2, 3)
+        if x_lower != x_upper:
+            drawing.hwire(METAL3, x_lower, x_upper, y_lower)
+        drawing.vwire(METAL3, x_upper, y_lower, y_upper)
+        drawing.hwire(METAL3, x_upper, column_x(level + 1) - 0.1, y_next)
+    last = levels[-1]
+    x_out = column_x(last[0][0]) + OUTPUT_X
+    y_lower, y_upper = last[0][1] + OUTPUT_Y, last[1][1] + OUTPUT_Y
+    drawing.via(x_out, y_lower, 2, 3)
+    drawing.via(x_out, y_upper, 2, 3)
+    drawing.vwire(METAL3, x_out, y_lower, y_upper)
+    drawing.label(METAL3, x_out, y_upper, "TAP")
+
+    # Gate buses on Metal4, the two first-level columns joined on Metal5 above the tree
+    columns = BITS + 1
+    for column in range(columns):
+        x0 = column_x(column)
+        bit = max(0, column - 1)
+        low_y = min(gate[1] for gates in levels for gate in gates if gate[0] == column)
         for x, name in ((GATE_T_X, f"T{bit}"), (GATE_TB_X, f"TB{bit}")):
-            drawing.vwire(METAL4, x0 + x, bus_low, tree_top - 0.5)
-            drawing.label(METAL4, x0 + x, tree_top - 0.5, name)
+            drawing.vwire(METAL4, x0 + x, low_y + 5.0, tree_top - 0.5)
+            if column == 1:
+                drawing.via(x0 + x, tree_top - 0.5 - (x - GATE_T_X), 4, 5)
+                drawing.hwire(METAL5, column_x(0) + x, x0 + x, tree_top - 0.5 - (x - GATE_T_X))
+            elif column == 0:
+                drawing.via(x0 + x, tree_top - 0.5 - (x - GATE_T_X), 4, 5)
+            if column != 1:
+                drawing.label(METAL4, x0 + x, tree_top - 0.5, name)
 
         # Substrate tie strip on the left, well tie strip on the right
+        low_y = min(gate[1] for gates in levels for gate in gates if gate[0] == column)
         strip(drawing, "ptap1", x0 + TIE_X, tree_bottom, 1.0, tree_top - tree_bottom)
-        well_low = min(origins) + PMOS_Y - 1.0
+        well_low = low_y + PMOS_Y - 1.0
         strip(drawing, "ntap1", x0 + WELL_TIE_X, well_low, 1.0, vdd_y + 0.5 - well_low)
         drawing.box(NWELL, x0 + PMOS_X - 0.62, well_low - 0.7, x0 + WELL_TIE_X + 1.7, vdd_y + 1.2)
         drawing.via(x0 + WELL_TIE_X + 0.5, vdd_y, 1, 2)
-        drawing.box(THICKGATEOX, x0 - 0.6, min(origins) - 1.0, x0 + WELL_TIE_X + 2.0, vdd_y + 1.5)
-
-        if level < BITS:
-            # Next level inputs sit at the midpoints of this level's pairs
-            next_x = x0 + COLUMN_WIDTH
-            for y in outputs:
-                drawing.hwire(METAL3, x0 + OUTPUT_X, next_x - 0.1, y)
-            inputs = [y - INPUT_Y for y in outputs]
-        else:
-            drawing.label(METAL3, x0 + OUTPUT_X, outputs[0], "TAP")
-    tree_right = tree_left + (BITS - 1) * COLUMN_WIDTH + OUTPUT_X + 1.5
+        drawing.box(THICKGATEOX, x0 - 0.6, low_y - 1.0, x0 + WELL_TIE_X + 2.0, vdd_y + 1.5)
+    tree_right = column_x(columns - 1) + OUTPUT_X + 1.5
 
     # VDD rail for the wells
     drawing.hwire(METAL2, tree_left, tree_right - 1.0, vdd_y)
@@ -410,8 +453,8 @@ def draw(top_units, bottom_units):
     for y in (inner[1], inner[3]):
         drawing.vwire(METAL1, inner[0] + 0.5, y, outer[1] + 0.5 if y == inner[1] else outer[3] - 0.5, 0.84)
     drawing.label(METAL1, outer[0] + 0.5, (outer[1] + outer[3]) / 2, "VSS")
-    for level in range(BITS):
-        x0 = tree_left + level * COLUMN_WIDTH + TIE_X + 0.5
+    for column in range(BITS + 1):
+        x0 = tree_left + column * COLUMN_WIDTH + TIE_X + 0.5
         drawing.box(METAL1, x0 - 0.42, outer[1] + 0.5, x0 + 0.42, tree_bottom + 0.5)
         drawing.box(METAL1, x0 - 0.42, tree_top - 0.5, x0 + 0.42, outer[3] - 0.5)
     return drawing
