@@ -158,6 +158,9 @@ def draw(top_units, bottom_units):
     drawing = Drawing()
     rows, pairs = floor_plan(top_units, bottom_units)
     unit = drawing.pcell("rppd", {"w": "2u", "l": "3.2u", "b": 0})
+    rt_rows = sorted(row for row, (kind, _) in rows.items() if kind == "RT" and row > 0)
+    print(f"array: {len(rows)} rows of {COLUMNS} units in a ring of dummies, string in the middle row, "
+          f"RT in rows +-{' +-'.join(str(row) for row in rt_rows)}")
 
     # Grid origin: row r at y = r * PITCH_Y, column c at x = c * PITCH_X
     def head_y(row, top):
@@ -378,6 +381,8 @@ def draw(top_units, bottom_units):
         return tree_left + column * COLUMN_WIDTH
 
     # Tap tree
+    print(f"tap tree: {len(origins)} transmission gates in {BITS + 1} columns, "
+          f"first level {TAPS // 2} rows at {TREE_PITCH} um")
     nmos = drawing.pcell("nmosHV", {"w": "20u", "l": "0.45u", "ng": "4"})
     pmos = drawing.pcell("pmosHV", {"w": "1u", "l": "0.45u", "ng": "1"})
     for gates in levels:
