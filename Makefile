@@ -1,12 +1,13 @@
 # heron-trim
 
 CONFIG := signoff/heron_trim.toml
+PYTHON_EXE ?= python3
 TRIM_NT := 58
 TRIM_NB := 465
 
-.PHONY: all rtl netlists trim core test unit signoff crossings mismatch clean
+.PHONY: all rtl netlists layout plot trim core test unit signoff crossings mismatch clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 # Controller for ngspice co-simulation
 rtl: build/rtl/trim_ctrl.vvp
@@ -20,6 +21,17 @@ netlists: spice/trim_array.spice
 
 spice/trim_array.spice: scripts/gen_trim_array.py Makefile
 	python3 scripts/gen_trim_array.py --nt $(TRIM_NT) --nb $(TRIM_NB) -o $@
+
+# Trim array layout, drawn for the same unit counts
+layout: build/gds/trim_array.gds
+
+build/gds/trim_array.gds: scripts/draw_trim_array.py Makefile
+	mkdir -p build/gds
+	$(PYTHON_EXE) scripts/draw_trim_array.py --nt $(TRIM_NT) --nb $(TRIM_NB) -o $@
+
+# Picture of the layout for the documents
+plot: build/gds/trim_array.gds
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/trim_array.gds doc/trim_array_layout.png
 
 # Whole macro trimmed at typical
 trim: all
@@ -35,8 +47,12 @@ test: unit signoff
 unit:
 	python3 -m unittest discover -s tests -v
 
+# Both configurations run even when the first fails
 signoff: all
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/trim_array.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # Records outside CI, written to doc/
 JOBS ?= 4
