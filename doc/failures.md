@@ -41,3 +41,32 @@ at tt once the wire loads were added. The recovery run stopped the same way at s
 transient benches now set a charge tolerance of 1e-16 C (`chgtol`) and the start-up bench limits
 the step to 20 ns. A tighter truncation error (`trtol=1`) also cured it but made the recovery run
 ten times slower.
+
+## Via pads below the minimum metal area
+The first drawn array broke M2.d, M3.d and M4.d (0.144 um2) at square 0.29 um pads in the via
+stacks of the tap wires. Pads on Metal2 to Metal4 are now 0.4 um square.
+
+## Vias too close in the tap spread
+Where a tap's track and its tree row almost lined up, two via stacks landed 0.17 um apart (V3.b,
+M4.b). The tree rows are now kept at least 1 um clear of the tap tracks.
+
+## PMOS too far from a well tie
+One ntap per well strip left PMOS devices of the tap tree more than 20 um from an N tie (LU.a).
+Every column of the tree now has a full-length ntap1 strip.
+
+## Contacts overlapping at the tie-ring corners
+Overlapping ptap1 strips stacked their contact grids at the corners of the tie rings (CntB rules,
+M1.c1). The side strips now stop 0.5 um short of the corners.
+
+## NWell enclosure under thick oxide
+The ntap1 strips under ThickGateOx need 0.62 um of NWell around them (NW.e1). They now have 0.7 um.
+
+## Planted layout fault that changed nothing
+The first planted layout fault swapped two tap rows of the tree, but it moved their transmission
+gates with them, so the circuit did not change and LVS matched. The fault now swaps the points where
+two tap wires leave the string, and LVS finds the layout unlike the schematic.
+
+## Own rule check refused without the netlist
+A command bench that names a cell must read `$SIGNOFF_NETLIST`, or signoff refuses its figures. The
+rule check therefore takes the netlist and checks that the layout's top cell is that subcircuit and
+that every one of its ports is labelled.
