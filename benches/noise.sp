@@ -10,5 +10,22 @@ noise v(vref) vdd dec 20 10 100k 1
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
+
+* Sum the device noise powers by block
+* The shares must add up to the total, or the breakdown is not trusted.
+print all > noise_devices.txt
+shell awk -v raw=noise_shares.raw -f $ROOT/benches/include/noise_share.awk noise_devices.txt
+set noise_plot = $curplot
+load noise_shares.raw
+let share_sum_uvrms = sqrt(share_buffer^2 + share_error_amp^2 + share_core^2 + share_trim_array^2 + share_startup^2 + share_level_shift^2 + share_other^2) * 1e6
+if abs(share_sum_uvrms / {$noise_plot}.vn_uvrms - 1) > 0.01
+  echo "noise: block shares add up to $&share_sum_uvrms uVrms against the total, no breakdown"
+  quit 1
+end
+foreach block buffer error_amp core trim_array startup level_shift other
+  let share_uvrms = share_{$block} * 1e6
+  let share_percent = 100 * (share_{$block} / {$noise_plot}.onoise_total)^2
+  echo "noise share: $block $&share_uvrms uVrms, $&share_percent % of the power"
+end
 .endc
 .end

@@ -16,6 +16,13 @@ Vddd vddd 0 dc {vddd} pwl(0 0 20u 0 22u {vddd})
 .control
 tran 10n 100u 0 20n
 
+* Stop when the transient did not reach its end
+let time_end = time[length(time) - 1]
+if time_end < 100u - 1n
+  echo "startup: transient stopped at $&time_end s, no figure"
+  quit 1
+end
+
 * Check that VREF ends at the operating point
 let error = abs(v(vref) - $vref_op)
 meas tran error_end avg error from=95u to=100u > /dev/null
@@ -27,6 +34,12 @@ end
 * Settling from the start of the ramp
 meas tran settle when error=1.2m cross=last > /dev/null
 let settle_us = settle * 1e6
+
+* Largest excursion above the final value, zero when VREF never passes it
+let overshoot_mv = (vecmax(v(vref)) - $vref_op) * 1e3
+if overshoot_mv < 0
+  let overshoot_mv = 0
+end
 
 * Start-up current once settled
 let kick = abs(@n.x1.xref.xsu.xmk.nsg13_hv_nmos[ids]) + abs(@n.x1.xref.xsu.xmkc.nsg13_hv_nmos[ids])
@@ -47,6 +60,7 @@ foreach vce vce2 vce3 vce4 vce5
 end
 
 echo "settle_us = $&settle_us"
+echo "overshoot_mv = $&overshoot_mv"
 echo "kick_na = $&kick_na"
 echo "vce_max_v = $&vce_max_v"
 .endc

@@ -6,32 +6,37 @@
 XNB1 IB IB VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; IB diode, two units, long L for accuracy
 XNB2 IB IB VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNB3 PB IB VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of IB to the PMOS leg
-XPB PB PB VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 uA unit for every PMOS source
+XPB PB PB VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 uA unit
+
+* headroom replica
+* The tail and the pull-up take their bias through a copy of the tail and one input device.
+* Below about 2 V of VDD the copy starves before the real pair does, so the buffer cannot drive
+* VREF while its input stage has no headroom (the core is already up from 1.7 V).
+XPTR TR PB VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 uA, same density as the tail
+XPIR GR IN TR TR sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 16 times the pair's density, so it needs more VSG
+XNR GR GR VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNR2 PBG GR VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPBG PBG PBG VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 uA unit for the tail and the pull-up
 
 * input stage
-XPT TAIL PB VDD VDD sg13_hv_pmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; 6 uA tail, sets slew into Cc
-XPF1 DA FB TAIL TAIL sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; well at TAIL for headroom at 1.6 V
-XPF2 DA FB TAIL TAIL sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XPI1 X1 IN TAIL TAIL sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; gm 27 uS a side at 3 uA, low gm/ID for slew
-XPI2 X1 IN TAIL TAIL sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XNL1 DA DA VSS VSS sg13_hv_nmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u ; 1 uA per 2u/1u finger, as in XNO
-XNL2 X1 DA VSS VSS sg13_hv_nmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+XPT TAIL PBG VDD VDD sg13_hv_pmos w=8u l=1u ng=2 as=1.88p ad=1.52p ps=11.88u pd=9.76u ; 2 uA tail, slew 0.1 V/us into Cc
+XPF1 DA FB TAIL TAIL sg13_hv_pmos w=40u l=2u ng=4 as=9.2p ad=8.4p ps=52.6u pd=48.2u ; well at TAIL for headroom, near weak inversion for gm
+XPF2 DA FB TAIL TAIL sg13_hv_pmos w=40u l=2u ng=4 as=9.2p ad=8.4p ps=52.6u pd=48.2u
+XPI1 X1 IN TAIL TAIL sg13_hv_pmos w=40u l=2u ng=4 as=9.2p ad=8.4p ps=52.6u pd=48.2u ; gm near 20 uS a side at 1 uA
+XPI2 X1 IN TAIL TAIL sg13_hv_pmos w=40u l=2u ng=4 as=9.2p ad=8.4p ps=52.6u pd=48.2u
+XNL1 DA DA VSS VSS sg13_hv_nmos w=24u l=4u ng=4 as=4.92p ad=4.2p ps=31.4u pd=26.1u ; long and wide against 1/f noise
+XNL2 X1 DA VSS VSS sg13_hv_nmos w=24u l=4u ng=4 as=4.92p ad=4.2p ps=31.4u pd=26.1u
 
 * output stage
-XNO OUT X1 VSS VSS sg13_hv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; load density for low offset, gm 320 uS
-XPO OUT PB VDD VDD sg13_hv_pmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u ; 20 uA class-A pull-up
-
-* rising slew boost
-* The boost conducts only while the FB side carries about 30% more than its balanced current,
-* so it stays off in linear operation and leaves the loop gain alone.
-XNS Q DA VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; FB-side current over 3
-XPQ Q PB VDD VDD sg13_hv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u ; trip point, 1.75 uA
-XPD Q Q VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPBST OUT Q VDD VDD sg13_hv_pmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 1:32 from XPD
+* The pull-up slews VREF four times faster than the Miller capacitor lets VREF - X1 grow, so X1
+* reaches the on-level of XNO while VREF is still below 0.8 V and the loop, not the pull-up,
+* ends the rise.
+XNO OUT X1 VSS VSS sg13_hv_nmos w=80u l=1u ng=40 as=16.2p ad=15.2p ps=104.8u pd=95.2u ; 40 uA, high gm for the second pole
+XPO OUT PBG VDD VDD sg13_hv_pmos w=160u l=1u ng=40 as=32.4p ad=30.4p ps=192.8u pd=174.4u ; 40 uA class-A pull-up
 
 * compensation
 XRZ X1 ZC VSS rppd w=1u l=20u ; 5.2 kOhm, above 1/gm of XNO, left-half-plane zero
-XCC1 ZC OUT cap_cmim w=58u l=58u ; 4 x 5 pF, unity gain near 190 kHz
+XCC1 ZC OUT cap_cmim w=58u l=58u ; 4 x 5 pF, unity gain near 160 kHz
 XCC2 ZC OUT cap_cmim w=58u l=58u
 XCC3 ZC OUT cap_cmim w=58u l=58u
 XCC4 ZC OUT cap_cmim w=58u l=58u
