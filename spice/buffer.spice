@@ -34,6 +34,12 @@ XNL2 X1 DA VSS VSS sg13_hv_nmos w=24u l=4u ng=4 as=4.92p ad=4.2p ps=31.4u pd=26.
 XNO OUT X1 VSS VSS sg13_hv_nmos w=80u l=1u ng=40 as=16.2p ad=15.2p ps=104.8u pd=95.2u ; 40 uA, high gm for the second pole
 XPO OUT PBG VDD VDD sg13_hv_pmos w=160u l=1u ng=40 as=32.4p ad=30.4p ps=192.8u pd=174.4u ; 40 uA class-A pull-up
 
+* output sink
+* Holds VREF at VSS while the replica keeps the pull-up off (VCORE near VDD, or VDD short of
+* headroom). Without it the pull-up's leakage takes VREF to VDD, and the Miller slew back down
+* takes over 40 us at ss_cold.
+XNK OUT IB VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
+
 * compensation
 XRZ X1 ZC VSS rppd w=1u l=20u ; 5.2 kOhm, above 1/gm of XNO, left-half-plane zero
 XCC1 ZC OUT cap_cmim w=58u l=58u ; 4 x 5 pF, unity gain near 160 kHz
