@@ -13,12 +13,19 @@ echo "vn_uvrms = $&vn_uvrms"
 
 * Sum the device noise powers by block
 * The shares must add up to the total, or the breakdown is not trusted.
+let share_buffer = -1
 print all > noise_devices.txt
+shell rm -f noise_shares.raw
 shell awk -v raw=noise_shares.raw -f $ROOT/benches/include/noise_share.awk noise_devices.txt
 set noise_plot = $curplot
 load noise_shares.raw
+if share_buffer < 0
+  echo "noise: no block shares, no breakdown"
+  quit 1
+end
 let share_sum_uvrms = sqrt(share_buffer^2 + share_error_amp^2 + share_core^2 + share_trim_array^2 + share_startup^2 + share_level_shift^2 + share_other^2) * 1e6
-if abs(share_sum_uvrms / {$noise_plot}.vn_uvrms - 1) > 0.01
+let share_error = abs(share_sum_uvrms / {$noise_plot}.vn_uvrms - 1)
+if share_error > 0.01
   echo "noise: block shares add up to $&share_sum_uvrms uVrms against the total, no breakdown"
   quit 1
 end
