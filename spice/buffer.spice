@@ -10,7 +10,7 @@ XPB PB PB VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 
 * headroom replica
 * The tail and the pull-up take their bias through a copy of the tail and one input device.
-* Below about 2 V of VDD the copy starves before the real pair does, so the buffer cannot drive
+* Below about 1.8 V of VDD the copy starves before the real pair does, so the buffer cannot drive
 * VREF while its input stage has no headroom (the core is already up from 1.7 V).
 XPTR TR PB VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 uA, same density as the tail
 XPIR GR IN TR TR sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 16 times the pair's density, so it needs more VSG
@@ -42,7 +42,7 @@ XNK OUT IB VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 
 * compensation
 XRZ X1 ZC VSS rppd w=1u l=20u ; 5.2 kOhm, above 1/gm of XNO, left-half-plane zero
-XCC1 ZC OUT cap_cmim w=58u l=58u ; 4 x 5 pF, unity gain near 160 kHz
+XCC1 ZC OUT cap_cmim w=58u l=58u ; 4 x 5 pF, unity gain near 190 kHz
 XCC2 ZC OUT cap_cmim w=58u l=58u
 XCC3 ZC OUT cap_cmim w=58u l=58u
 XCC4 ZC OUT cap_cmim w=58u l=58u
