@@ -13,8 +13,8 @@ XMN1 X INP S1 VSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 XMN2 Y INN S2 VSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 
 * Degeneration, sets gm near 8 uS for a small Miller capacitor
-XRS1 S1 TAIL VSS rhigh w=1u l=33.5u b=0 $ 50 kOhm, gm near 12 uS
-XRS2 S2 TAIL VSS rhigh w=1u l=33.5u b=0
+XRS1 S1 TAIL VSS rhigh w=1u l=13.4u b=0 $ 20 kOhm, gm near 19 uS
+XRS2 S2 TAIL VSS rhigh w=1u l=13.4u b=0
 
 * Mirror load
 XMP1 Y Y VDD VDD sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ long L for mirror accuracy
@@ -26,6 +26,6 @@ XMNL OUT IB VSS VSS sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $
 
 * Miller compensation with nulling resistor
 XRZ X XZ VSS rhigh w=1u l=24u b=0 $ 36 kOhm, zero near 2 MHz for margin at ff_hot
-XCC XZ OUT cap_cmim w=45.5u l=45.5u $ about 3.2 pF, scaled with gm so the core loop crossing stays near 0.8 MHz
+XCC XZ OUT cap_cmim w=57.7u l=57.7u $ about 5 pF, scaled with gm so the core loop crossing stays near 0.8 MHz
 
 .ends error_amp
