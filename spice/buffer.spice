@@ -24,8 +24,8 @@ XPF1 DA FB TAIL TAIL sg13_hv_pmos w=40u l=2u ng=4 as=9.2p ad=8.4p ps=52.6u pd=48
 XPF2 DA FB TAIL TAIL sg13_hv_pmos w=40u l=2u ng=4 as=9.2p ad=8.4p ps=52.6u pd=48.2u
 XPI1 X1 IN TAIL TAIL sg13_hv_pmos w=40u l=2u ng=4 as=9.2p ad=8.4p ps=52.6u pd=48.2u ; gm near 20 uS a side at 1 uA
 XPI2 X1 IN TAIL TAIL sg13_hv_pmos w=40u l=2u ng=4 as=9.2p ad=8.4p ps=52.6u pd=48.2u
-XNL1 DA DA VSS VSS sg13_hv_nmos w=24u l=4u ng=4 as=4.92p ad=4.2p ps=31.4u pd=26.1u ; long and wide against 1/f noise
-XNL2 X1 DA VSS VSS sg13_hv_nmos w=24u l=4u ng=4 as=4.92p ad=4.2p ps=31.4u pd=26.1u
+XNL1 DA DA VSS VSS sg13_hv_nmos w=48u l=8u ng=8 as=9.18p ad=8.16p ps=62.1u pd=54.7u ; long and wide against 1/f noise
+XNL2 X1 DA VSS VSS sg13_hv_nmos w=48u l=8u ng=8 as=9.18p ad=8.16p ps=62.1u pd=54.7u
 
 * output stage
 * The pull-up slews VREF four times faster than the Miller capacitor lets VREF - X1 grow, so X1
