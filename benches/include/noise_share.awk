@@ -4,6 +4,11 @@
 # A name can appear twice (two flicker generators of one PSP device), so powers add.
 /^onoise_total_/ {
   split($0, field, " = ")
+  if (field[2] !~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?[ \t]*$/) {
+    print "noise_share.awk: line " NR " holds no number" > "/dev/stderr"
+    garbled = 1
+    exit 1
+  }
   name = substr(field[1], 14)
   sub(/ +$/, "", name)
   power[name] += field[2] * field[2]
@@ -14,6 +19,7 @@
 # The device totals of the OSDI models are not the sum of their generators, so only the
 # generators (or the total of a device that lists none) are summed.
 END {
+  if (garbled) exit 1
   if (raw == "") {
     print "noise_share.awk: no output file (-v raw=FILE)" > "/dev/stderr"
     exit 1
