@@ -40,8 +40,12 @@ Faults in the first plan
      - medium
      - Every DC, AC and noise deck runs ``benches/include/opcheck.inc`` first. It stops the deck
        with no figure unless VREF is within 1.2 V +-50 mV and the start-up current is under 100 nA.
-     - ``psrr``, ``noise``, ``dac``, ``mc``, ``tc``, ``supply`` and both loop benches. A forced
-       wrong-state run of ``psrr`` is not built yet and is listed.
+     - ``psrr``, ``noise``, ``dac``, ``mc``, ``tc``, ``supply`` and both loop benches. The
+       ``wrong_state`` bench (rows psrr_wrong_state and psrr_nodeset, tt) starts the psrr deck from
+       a .nodeset in each wrong state, where the operating point leaves the state and gives the
+       plain figure, and then holds each state with a bench source, where the deck must print
+       nothing. Neither wrong state is a DC solution, so a .nodeset alone cannot keep the deck in
+       one.
    * - The trim follows 1/Rbelow, so a straight-line model of VREF against code uses half of the
        1 mV agreement limit.
      - medium
