@@ -31,7 +31,7 @@ def simulate(work, name, text, echo=("opcheck:",)):
     """Run one deck in batch mode and return its exit code and log."""
     deck = pathlib.Path(work) / f"{name}.sp"
     deck.write_text(text)
-    print(f"bench: running {name}", flush=True)
+    print(f"{name}: running ngspice", flush=True)
     with open(deck.with_suffix(".log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=log,
                                 stderr=subprocess.STDOUT, check=False)
