@@ -6,13 +6,22 @@ Vddd vddd 0 {vddd}
 .include $ROOT/benches/include/opcheck.inc
 
 .control
-* Sweep up and down from code 16, whose operating point converges from scratch
+* Sweep up and down from code 16
 dc vcode 16 31 1
 let up = v(vref)
 set upplot = $curplot
 dc vcode 16 0 -1
 let down = v(vref)
 set downplot = $curplot
+
+* Stop when a half of the sweep ends early
+* A failed point ends the sweep, and an index past the end would repeat the last value.
+let up_points = length({$upplot}.up)
+let down_points = length({$downplot}.down)
+if up_points < 16 | down_points < 17
+  echo "codes: sweep short, $&up_points of 16 points up and $&down_points of 17 down, no table"
+  quit 1
+end
 
 * Join both halves in code order
 setplot new

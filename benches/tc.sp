@@ -9,14 +9,17 @@ Vddd vddd 0 {vddd}
 .control
 * Sweep up and down from 27 C at the searched code
 alter vcode dc = $&tc_code
-save v(vref) @q.x1.xref.xcore.xq1.xq1.qnpn13g2[ib] @q.x1.xref.xcore.xq2a.xq1.qnpn13g2[ib]
+save v(vref) @q.x1.xref.xcore.xq1_b2.xq1.qnpn13g2[ib] @q.x1.xref.xcore.xq2_a1.xq1.qnpn13g2[ib]
++ @q.x1.xref.xcore.xq3a.qnpn13g2[ib]
 dc temp 27 125 7
 let hot = v(vref)
-let base_hot = 8 * v(@q.x1.xref.xcore.xq1.xq1.qnpn13g2[ib]) + 64 * v(@q.x1.xref.xcore.xq2a.xq1.qnpn13g2[ib])
+let base_hot = 32 * v(@q.x1.xref.xcore.xq1_b2.xq1.qnpn13g2[ib]) + 256 * v(@q.x1.xref.xcore.xq2_a1.xq1.qnpn13g2[ib])
++ + 4 * v(@q.x1.xref.xcore.xq3a.qnpn13g2[ib])
 set hotplot = $curplot
 dc temp 27 -40 -6.7
 let cold = v(vref)
-let base_cold = 8 * v(@q.x1.xref.xcore.xq1.xq1.qnpn13g2[ib]) + 64 * v(@q.x1.xref.xcore.xq2a.xq1.qnpn13g2[ib])
+let base_cold = 32 * v(@q.x1.xref.xcore.xq1_b2.xq1.qnpn13g2[ib]) + 256 * v(@q.x1.xref.xcore.xq2_a1.xq1.qnpn13g2[ib])
++ + 4 * v(@q.x1.xref.xcore.xq3a.qnpn13g2[ib])
 set coldplot = $curplot
 let base_hot_na = {$hotplot}.base_hot[14] * 1e9
 let base_cold_na = base_cold[10] * 1e9

@@ -38,28 +38,59 @@ XR8 n7 B VSS rppd w=2u l=77u b=0
 .ends rload
 
 * VCAS is added so that the start-up can kick the cascode bias.
-* VCORE is not used by this first cut.
 .subckt brokaw_core VDD VSS VB C1 C2 VCORE IB_EA IB_BUF SENSE VCAS
 
-* Q1, 8 units
-XQ1 Q1C VB E VSS npn_oct $ one mismatch draw per unit, so sigma of VREF is near 8 mV
+* Emitter array of 288 npn13G2 cells
+* Thirty-six octets on a 6 x 6 grid (rows A to F, columns 1 to 6), each octet a 2 x 4 block of cells,
+* with a ring of dummy cells around the grid. Q1's four octets sit at B2, B5, E2 and E5, mirrored
+* about both axes, so Q1 and Q2 share their centroid at the centre of the grid.
 
-* Q2, 64 units
-XQ2A Q2C VB E2 VSS npn_oct
-XQ2B Q2C VB E2 VSS npn_oct
-XQ2C Q2C VB E2 VSS npn_oct
-XQ2D Q2C VB E2 VSS npn_oct
-XQ2E Q2C VB E2 VSS npn_oct
-XQ2F Q2C VB E2 VSS npn_oct
-XQ2G Q2C VB E2 VSS npn_oct
-XQ2H Q2C VB E2 VSS npn_oct
+* Q1, 32 units
+XQ1_B2 Q1C VB E VSS npn_oct $ 32 draws of area mismatch, half the PTAT error of 8 units
+XQ1_B5 Q1C VB E VSS npn_oct
+XQ1_E2 Q1C VB E VSS npn_oct
+XQ1_E5 Q1C VB E VSS npn_oct
+
+* Q2, 256 units
+XQ2_A1 Q2C VB E2 VSS npn_oct
+XQ2_A2 Q2C VB E2 VSS npn_oct
+XQ2_A3 Q2C VB E2 VSS npn_oct
+XQ2_A4 Q2C VB E2 VSS npn_oct
+XQ2_A5 Q2C VB E2 VSS npn_oct
+XQ2_A6 Q2C VB E2 VSS npn_oct
+XQ2_B1 Q2C VB E2 VSS npn_oct
+XQ2_B3 Q2C VB E2 VSS npn_oct
+XQ2_B4 Q2C VB E2 VSS npn_oct
+XQ2_B6 Q2C VB E2 VSS npn_oct
+XQ2_C1 Q2C VB E2 VSS npn_oct
+XQ2_C2 Q2C VB E2 VSS npn_oct
+XQ2_C3 Q2C VB E2 VSS npn_oct
+XQ2_C4 Q2C VB E2 VSS npn_oct
+XQ2_C5 Q2C VB E2 VSS npn_oct
+XQ2_C6 Q2C VB E2 VSS npn_oct
+XQ2_D1 Q2C VB E2 VSS npn_oct
+XQ2_D2 Q2C VB E2 VSS npn_oct
+XQ2_D3 Q2C VB E2 VSS npn_oct
+XQ2_D4 Q2C VB E2 VSS npn_oct
+XQ2_D5 Q2C VB E2 VSS npn_oct
+XQ2_D6 Q2C VB E2 VSS npn_oct
+XQ2_E1 Q2C VB E2 VSS npn_oct
+XQ2_E3 Q2C VB E2 VSS npn_oct
+XQ2_E4 Q2C VB E2 VSS npn_oct
+XQ2_E6 Q2C VB E2 VSS npn_oct
+XQ2_F1 Q2C VB E2 VSS npn_oct
+XQ2_F2 Q2C VB E2 VSS npn_oct
+XQ2_F3 Q2C VB E2 VSS npn_oct
+XQ2_F4 Q2C VB E2 VSS npn_oct
+XQ2_F5 Q2C VB E2 VSS npn_oct
+XQ2_F6 Q2C VB E2 VSS npn_oct
 
 * R2, 24 units (5.5 kOhm, 9.8 uA per leg)
 XR2A E2 R2A VSS remit_oct
 XR2B R2A R2B VSS remit_oct
 XR2C R2B E VSS remit_oct
 
-* R1, 80 units; 80/24 puts VB at its zero-TC value
+* R1, 88 units; 88/24 puts the turning point of VREF near 30 C at tt
 XR1A E R1A VSS remit_oct
 XR1B R1A R1B VSS remit_oct
 XR1C R1B R1C VSS remit_oct
@@ -69,9 +100,15 @@ XR1F R1E R1F VSS remit_oct
 XR1G R1F R1G VSS remit_oct
 XR1H R1G R1H VSS remit_oct
 XR1I R1H R1I VSS remit_oct
-XR1J R1I VSS VSS remit_oct
+XR1J R1I R1J VSS remit_oct
+XR1K R1J VSS VSS remit_oct
 
-* Collector cascodes, VCE near 1 V
+* Lead capacitor across the upper divider
+* The 288 emitter cells put about 0.9 pF on VB, which with the divider's 29 kOhm at the tap left
+* a pole near 6 MHz and 55 degrees of core-loop margin at ff_hot. XCFF nearly compensates the divider.
+XCFF VCORE VB cap_cmim w=51u l=51u $ about 4 pF
+
+* Collector cascodes, VCE near 0.8 V
 XMC1 C1 VCAS Q1C VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.7u pd=10.7u $ half of XMC2, so Q1C sits one delta-VBE lower and Q1 and Q2 see the same VCE
 XMC2 C2 VCAS Q2C VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ weak inversion at 10 uA, about 0.7 V of VGS
 
@@ -94,9 +131,14 @@ XMPBUF IB_BUF PB VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16
 XMPCAS VCAS PB VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ 2 uA into the cascode bias stack
 XMPSEN SENSE PB VDD VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 uA tells the start-up that the bias leg conducts
 
-* Cascode bias, VGS plus two VBE above VSS
-XMCD VCAS VCAS CB1 VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same density as the cascodes, so the collectors sit two VBE up
+* Cascode bias, VGS plus VBE plus 1.5 times the bias leg's emitter voltage
+* RCB is three units of R3 and carries half of Q3's current, so CB2 sits at 1.5 (VB - VBE3). This
+* rising step in place of a second VBE holds VCAS at 2.24 to 2.32 V over the corners (two VBE gave
+* 2.12 to 2.62 V), so XMPCAS keeps about 0.45 V at 2.7 V and -40 C.
+XMCD VCAS VCAS CB1 VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same density as XMC2 and XMC3
 XQCB1 CB1 CB1 CB2 VSS npn13G2 Nx=1 selft=0
-XQCB2 CB2 CB2 VSS VSS npn13G2 Nx=1 selft=0
+XRCB1 CB2 RCBA VSS rhigh w=1u l=60u b=0 $ R3's unit, so CB2 tracks E3 over process
+XRCB2 RCBA RCBB VSS rhigh w=1u l=60u b=0
+XRCB3 RCBB VSS VSS rhigh w=1u l=60u b=0
 
 .ends brokaw_core
