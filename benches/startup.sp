@@ -51,9 +51,8 @@ let vce1 = v(x1.xref.xcore.q1c) - v(x1.xref.xcore.e)
 let vce2 = v(x1.xref.xcore.q2c) - v(x1.xref.xcore.e2)
 let vce3 = v(x1.xref.xcore.q3c) - v(x1.xref.xcore.e3)
 let vce4 = v(x1.xref.xcore.cb1) - v(x1.xref.xcore.cb2)
-let vce5 = v(x1.xref.xcore.cb2)
 let vce_max_v = vecmax(vce1)
-foreach vce vce2 vce3 vce4 vce5
+foreach vce vce2 vce3 vce4
   if vecmax($vce) > vce_max_v
     let vce_max_v = vecmax($vce)
   end

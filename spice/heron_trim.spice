@@ -7,7 +7,7 @@
 * Core and loop
 XCORE VDD VSS VB C1 C2 VCORE IB_EA IB_BUF SENSE VCAS brokaw_core
 XEA VDD VSS C1 C2 EAOUT IB_EA error_amp
-XSU VDD VSS SENSE VB VCORE VCAS startup
+XSU VDD VSS SENSE VB VCAS startup
 
 * Gain divider and tap tree
 XTRIM VCORE VSS VB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 VDD trim_array
@@ -24,16 +24,9 @@ CW_IBEA IB_EA VSS 10f $ 80 um bias line
 CW_IBBUF IB_BUF VSS 20f $ 160 um bias line to the buffer
 CW_SENSE SENSE VSS 10f $ 80 um
 CW_VCAS VCAS VSS 15f $ 120 um along three cascodes
-CW_T4 T4 VSS 15f $ 120 um each, shifter to the tap tree
-CW_T3 T3 VSS 15f
-CW_T2 T2 VSS 15f
-CW_T1 T1 VSS 15f
-CW_T0 T0 VSS 15f
-CW_TB4 TB4 VSS 15f
-CW_TB3 TB3 VSS 15f
-CW_TB2 TB2 VSS 15f
-CW_TB1 TB1 VSS 15f
-CW_TB0 TB0 VSS 15f
+
+* The trim array is drawn with its tap tree and gate lines, so its extracted netlist carries
+* the loads of T4..T0 and TB4..TB0 and none are estimated here.
 
 .ends heron_ref
 

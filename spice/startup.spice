@@ -1,8 +1,7 @@
 * Start-up
 
 * CAS is added because the cascode bias needs the kick too.
-* VCORE is not used by this first cut.
-.subckt startup VDD VSS SENSE KICK VCORE CAS
+.subckt startup VDD VSS SENSE KICK CAS
 
 * Sense diode, 1 uA copy of the bias leg
 XMSD SENSE SENSE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long L, sets the release threshold near 1 uA
