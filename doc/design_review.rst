@@ -20,15 +20,20 @@ Faults in the first plan
        VREF spread of about 23 mV and the trim span covers only 1.7 sigma.
      - high
      - Q1 is 8 instances and Q2 is 64, repeated rather than multiplied, for a sigma near 8 mV.
-     - ``mc`` with 10 seeds (row trimmed_mismatch). The 100-seed record is not built yet and is
-       listed in ``signoff/pending``.
+       The second review raised them to 32 and 256 for the TC (case 9 below).
+     - ``mc`` with 10 seeds (row trimmed_mismatch), and ``make mismatch``, which records VREF at
+       codes 0, 16 and 31, the searched code and the TC for 100 seeds in ``doc/mismatch.md``.
    * - With VCORE pulled to VDD the bases sit above the cascoded collectors, Q1 and Q2 saturate and
        the loop gain collapses while the bias leg still conducts.
      - high
      - The start-up senses the bias leg and kicks the bases and the cascode bias directly. The
-       collector bias is two VBE above VSS, so the collectors follow the bases in the wrong state.
+       collector bias is referred to VSS (a VGS, a VBE and a step that tracks the bias leg's
+       emitter), so the collectors follow the bases in the wrong state. The VCORE clamp and the
+       amplifier's hold-off were not built, because the core leaves both states in every run,
+       including the lowest supply cold and hot.
      - ``recover`` from VCORE held at VDD and from every node at zero (row startup_recover),
-       ``startup`` and ``slowramp`` at every corner.
+       ``startup`` and ``slowramp`` at every corner, and ``recover`` and ``slowramp`` at ss -40 C
+       2.7 V and ff 125 C 2.7 V in ``doc/crossings.md``.
    * - The zero-TC base voltage ignores the temperature scaling of NF, so it is about 1.04 V and not
        1.09 V. A gain sized for 1.09 V misses the span or the TC.
      - high
@@ -92,3 +97,75 @@ Cases from a second reading
        reset and whenever no search result is held.
      - The controller's self-checking bench is not built yet. The case is listed in
        ``signoff/pending`` with that bench.
+
+Review of the first whole macro
+-------------------------------
+
+The first whole macro was read as netlists and waveforms and simulated outside CI. Every binding
+row was met at the three corners, and the cases below were found beside them. The figures in the
+fix column come from ``signoff sim`` runs at tt, ss_cold and ff_hot with the extracted trim array
+and every other block as schematic, unless the line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - VREF overshoots its final value by 142 to 187 mV for about 5 us at every power-up. The
+       buffer's pull-up and slew boost raised VREF before its output NMOS conducted, its input pair
+       had no headroom below about 1.9 V of VDD on a slow ramp, and the error amplifier's Miller
+       capacitor pulled VB up during a fast ramp.
+     - high
+     - The buffer has no boost, a 40 uA pull-up against a 2 uA tail so that the Miller loop ends
+       the rise, a headroom replica that keeps the tail and pull-up off until the input pair can
+       work, and a 1 uA output sink. An RC branch in the error amplifier draws half of the Miller
+       capacitor's ramp current. The largest overshoot is 2.3 mV on the 10 us ramp (ff_hot) and
+       1.9 mV on the 1 ms ramp (tt).
+     - Rows overshoot_fast_ramp and overshoot_slow_ramp (``startup.overshoot_mv`` and
+       ``slowramp.overshoot_mv``, 12 mV or less at every corner).
+   * - Box TC at the searched code reaches 65.8 ppm/C on some mismatch seeds at tt. The npn13G2
+       area mismatch leaves a PTAT error that the gain trim turns into TC.
+     - high
+     - Q1 is 32 units and Q2 256 in a 6 x 6 grid of octets with Q1 on the diagonals, which halves
+       the PTAT error. R1/R2 is 88/24. A 4 pF capacitor across the upper divider restores the
+       core-loop margin that the larger emitter area took. Ten seeds at tt gave a worst TC of 25.8
+       ppm/C (schematic, before the buffer changes).
+     - Row tc_mismatch (``tc.tc_ppm`` on 10 seeds at tt, 60 ppm/C or less), and ``make mismatch``
+       for mean, sigma and worst over 100 seeds in ``doc/mismatch.md``.
+   * - The code sweep cannot solve code 0 at ss, -40 C, 3.6 V, yet the deck writes its table with
+       code 1's value copied in, and the DAC script accepts it.
+     - medium
+     - No circuit fault was found at code 0. The DC solution has a jump where the self-biased loop
+       turns on (near 1.5 V of VDD), and each code step flips level-shifter latches, so a step
+       that needs gmin stepping runs into that jump. The larger core solves code 0 from scratch at
+       tt, and the sweep reaches code 0 at ss -40 C 3.6 V. ``codes.sp`` now stops with an error
+       when either half of the sweep comes back short, and ``heron_measure.py`` refuses two
+       neighbouring codes with the same value.
+     - ``dac`` at ss -40 C 3.6 V in ``doc/crossings.md``, and the unit tests
+       ``test_repeated_value_fails`` and ``test_dnl``.
+   * - The cascode-bias source is in triode at ss, -40 C, 2.7 V, with VDD - VCAS at 82 mV.
+     - medium
+     - The second VBE of the bias stack is replaced by three units of the bias leg's emitter
+       resistor carrying half its current, so the step tracks the bias leg. VCAS stays at 2.24 to
+       2.32 V over the corners and VDD - VCAS is 0.455 V at ss_cold (schematic core run).
+     - ``core`` prints ``vcas_headroom_v``, the source's VDS - VDSAT, the amplifier input pair's
+       VDS - VDSAT and the operating VCE of Q1 and Q3. ``startup`` gives vce_max at every corner.
+   * - Output noise is 82.9 uVrms, 64% of it the 1/f noise of the buffer's NMOS mirror.
+     - medium
+     - The buffer's mirror is 48u/8u and its input pairs four 40u/2u devices. The error
+       amplifier's degeneration is 20 kOhm with a 5 pF Miller capacitor. No filter ahead of the
+       buffer is used. The core is now about two thirds of the noise power, through R2's thermal
+       noise.
+     - ``noise`` at tt, which prints each block's share (row noise_stretch, stretch).
+   * - The controller samples start without a synchroniser.
+     - medium
+     - Belongs to the controller's work, which is not built yet.
+     - The controller's bench, listed in ``signoff/pending``.
+
+The base current through the divider above the tap now changes by about 65 nA from -40 to 125 C at
+tt, which with about 33 kOhm gives 2.1 mV of drift against the 1 mV that the first review set. It
+is inside every TC figure above, and a copy of the base current fed into the tap would remove it.
+

@@ -24,11 +24,16 @@ matrices at its internal nodes in gmin stepping. The configuration now sets `rsh
 simulation, which adds under 4 pA at any node.
 
 ## Operating point fails at code 0
-The whole macro solves its operating point at every code but 0, where gmin and source stepping both
-fail and ngspice falls back to a slow transient operating point. This is a convergence failure and
-not a wrong state, because a DC sweep reaches code 0 from code 16 with VREF where it belongs. The
-code-sweep benches therefore sweep up and down from code 16. The cause inside the level shifter or
-the tap tree is not yet found.
+The whole macro solved its operating point at every code but 0, and the code sweep could not reach
+code 0 at ss, -40 C, 3.6 V, where the deck still wrote its table with code 1's value copied in. No
+circuit fault was found. The DC solution of the self-biased loop jumps from a half-started state
+(VB near 0.52 V) to the working one near 1.5 V of VDD at every code, so which codes solve from
+scratch depends on where the fallback methods land. In a sweep, each code step flips level-shifter
+latches, Newton runs out of iterations, and gmin stepping meets the same jump. With T and TB driven
+from ideal sources every step solved by Newton. The larger core solves codes 0, 1, 2 and 31 from
+scratch at tt, and the sweep reaches code 0 at every corner and crossing run so far. The code deck
+now stops with an error when either half of the sweep comes back short, and the DAC script refuses
+two neighbouring codes with the same value, so a future failure cannot pass as a table.
 
 ## Core loop margin at ff_hot
 The first error amplifier gave a core-loop phase margin of 51.7 degrees at ff_hot (1.3 MHz crossing).
@@ -70,3 +75,46 @@ two tap wires leave the string, and LVS finds the layout unlike the schematic.
 A command bench that names a cell must read `$SIGNOFF_NETLIST`, or signoff refuses its figures. The
 rule check therefore takes the netlist and checks that the layout's top cell is that subcircuit and
 that every one of its ports is labelled.
+
+## Power-up overshoot on the 10 us ramp
+The buffer's gate node X1 starts at VSS, and the old 20 uA pull-up with its slew boost raised VREF
+faster than the Miller loop could follow. VREF passed VCORE before the output NMOS conducted, 175 mV
+high at tt. The boost is gone, and a 40 uA pull-up against a 2 uA tail lets X1 reach the output
+device's on-level while VREF is still below 0.8 V.
+
+## Power-up overshoot on the 1 ms ramp
+The core is up from about 1.7 V of VDD, but the buffer's PMOS input pair has no headroom below
+about 1.9 V, and the pull-up drove VREF to 1.46 V at tt. The tail and the pull-up now take their
+bias through a headroom replica that starves before the real pair does.
+
+## Slow recovery from VCORE at VDD
+With the pull-up off, its leakage still set VREF at VDD in the forced state, and the Miller slew
+back down took 46.8 us at ss_cold. A 1 uA sink on the output holds VREF low while the pull-up is
+off, and the recovery now takes about 16 us.
+
+## VB high during the fast ramp
+The error amplifier's node X follows VDD, so its Miller capacitor draws C dVDD/dt, and the input
+pair unbalanced to supply it. VB sat about 30 mV high during the 10 us ramp at ff_hot. An RC branch
+from the mirror's diode side now draws half of that current. A full-size branch, and two versions
+of a separately biased diode mirroring into X, made the core and the start-up kick toggle at
+ss_cold or tt, and the full-size branch also took core_pm at ff_hot to 52 degrees.
+
+## Slow ramp stopped with 'timestep too small'
+The 1 ms ramp stopped in Q1 at ss_cold, and the deck still printed an overshoot of 0. The deck now
+sets `trtol=1`, and both ramp decks stop with no figure when the transient ends early.
+
+## Noise totals of the PSP devices
+ngspice's noise summary gives wrong device totals for the PSP MOS models (3.3 mV for one mirror
+device). The noise bench sums the single generators by block, and refuses the breakdown when the
+block shares do not add up to the total within 1%.
+
+## Core-loop margin with the larger emitter array
+The 288 emitter cells put about 0.9 pF on VB, which with the divider's 29 kOhm at the tap left a
+pole near 6 MHz and 55.2 degrees of core-loop margin at ff_hot. A 4 pF capacitor from VCORE to VB
+now nearly compensates the divider.
+
+## Cascode bias source in triode
+At ss, -40 C, 2.7 V the cascode-bias source had 82 mV across it against a VDSAT of 148 mV, because
+two VBE at -40 C pushed VCAS to 2.62 V. The second VBE is now a resistor step that tracks the bias
+leg's emitter, and VDD - VCAS is 0.455 V there.
+
