@@ -52,14 +52,20 @@ def summary(values):
     }
 
 
-def run_signoff(config, benches, corners, out, jobs, samples=None):
+def run_signoff(config, benches, corners, out, jobs, samples=None, reuse=False):
+    """Run signoff sim, or read the output that an earlier run left in out."""
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners),
                "-j", str(jobs), "--out", str(out)]
     if samples is not None:
         command += ["--samples", str(samples)]
+    saved = pathlib.Path(out) / "records_stdout.txt"
+    if reuse:
+        print(f"records: reading {saved}", flush=True)
+        return command, saved.read_text().splitlines()
     print("records: " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
     print(result.stdout, end="", flush=True)
+    saved.write_text(result.stdout)
     return command, result.stdout.splitlines()
 
 
@@ -125,9 +131,11 @@ def crossings_table(out, benches, corners):
 def command_crossings(args):
     out = ROOT / "build" / "crossings"
     main_command, main_lines = run_signoff("benches/crossings.toml", CROSSING_BENCHES,
-                                           CROSSING_CORNERS, out / "blocks", args.jobs)
+                                           CROSSING_CORNERS, out / "blocks", args.jobs,
+                                           reuse=args.reuse)
     stick_command, stick_lines = run_signoff("benches/crossings.toml", STICK_BENCHES,
-                                             STICK_CORNERS, out / "stick", args.jobs)
+                                             STICK_CORNERS, out / "stick", args.jobs,
+                                             reuse=args.reuse)
 
     text = ["# Crossings", "",
             "Each block's shortest bench was run once at the crossings of the specification's "
@@ -164,7 +172,7 @@ def sample_number(folder):
 
 
 def mismatch_rows(spec):
-    folders = sorted(spec.glob("tc/tt_sample_*"), key=sample_number)
+    folders = sorted(spec.glob("tc/tt*_sample_*"), key=sample_number)
     if not folders:
         raise measure.MeasureError(f"{spec}: no mismatch samples")
     rows = []
@@ -179,7 +187,7 @@ def mismatch_rows(spec):
 def command_mismatch(args):
     out = ROOT / "build" / "mismatch"
     command, lines = run_signoff("signoff/heron_trim.toml", ["tc"], ["tt"], out, args.jobs,
-                                 samples=args.samples)
+                                 samples=args.samples, reuse=args.reuse)
     rows = mismatch_rows(out / "spec")
     good = [row for _, row, _ in rows if row]
     failed = [(number, reason) for number, row, reason in rows if not row]
@@ -230,11 +238,13 @@ def main(argv=None):
 
     crossings = commands.add_parser("crossings", help="block benches at the crossings")
     crossings.add_argument("--jobs", type=int, default=4)
+    crossings.add_argument("--reuse", action="store_true", help="write the record from the last run")
     crossings.add_argument("--output", default=str(ROOT / "doc" / "crossings.md"))
     crossings.set_defaults(run=command_crossings)
 
     mismatch = commands.add_parser("mismatch", help="searched code and TC over mismatch")
     mismatch.add_argument("--jobs", type=int, default=4)
+    mismatch.add_argument("--reuse", action="store_true", help="write the record from the last run")
     mismatch.add_argument("--samples", type=int, default=100)
     mismatch.add_argument("--output", default=str(ROOT / "doc" / "mismatch.md"))
     mismatch.set_defaults(run=command_mismatch)

@@ -67,7 +67,7 @@ class MismatchRowsTest(unittest.TestCase):
         self.addCleanup(shutil.rmtree, self.spec)
 
     def sample(self, number, codes_case, log):
-        folder = self.spec / "tc" / f"tt_sample_{number}"
+        folder = self.spec / "tc" / f"tt_temp_27_sample_{number}"
         folder.mkdir(parents=True)
         shutil.copy(CASES / codes_case, folder / "codes.txt")
         (folder / "command.log").write_text(log)
