@@ -83,18 +83,21 @@ def netlist_note(lines):
 
 
 def bench_figures(folder):
-    """Figures of one run folder, or the reason that there are none."""
-    for name in ("run.log", "command.log"):
-        log = folder / name
+    """Figures of one run folder (deck, post script or command), or the reason that there are none."""
+    figures = {}
+    errors = []
+    logs = [folder / name for name in ("run.log", "post.log", "command.log")]
+    for log in logs:
         if log.exists():
             text = log.read_text(errors="replace")
-            figures = figures_from_log(text, str(log))
-            if figures:
-                return figures, ""
-            errors = [line.strip() for line in text.splitlines()
-                      if "rror" in line or "no figure" in line]
-            return {}, errors[-1] if errors else "no figure printed"
-    return {}, "no log"
+            figures.update(figures_from_log(text, str(log)))
+            errors += [line.strip() for line in text.splitlines()
+                       if "rror" in line or "no figure" in line]
+    if figures:
+        return figures, ""
+    if not any(log.exists() for log in logs):
+        return {}, "no log"
+    return {}, errors[-1] if errors else "no figure printed"
 
 
 def format_value(value):

@@ -38,6 +38,27 @@ class FiguresFromLogTest(unittest.TestCase):
                 records.figures_from_log(text)
 
 
+class BenchFiguresTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_deck_and_post_script_together(self):
+        (self.folder / "run.log").write_text(LOG)
+        (self.folder / "post.log").write_text("pm_deg = 72.5\n")
+        figures, reason = records.bench_figures(self.folder)
+        self.assertEqual(reason, "")
+        self.assertEqual(figures, {"psrr_db": 61.6208, "ugf_hz": 8.1e5, "pm_deg": 72.5})
+
+    def test_reason_when_nothing_printed(self):
+        self.assertEqual(records.bench_figures(self.folder), ({}, "no log"))
+        (self.folder / "run.log").write_text("opcheck: operating point out of bounds, no figure\n")
+        figures, reason = records.bench_figures(self.folder)
+        self.assertEqual(figures, {})
+        self.assertIn("no figure", reason)
+
+
 class SummaryTest(unittest.TestCase):
 
     def test_known_answer(self):
