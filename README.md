@@ -8,7 +8,9 @@ binary search of five compare steps against the tester's compare bit. The macro 
 3.6 V (VDD), takes its trim code at 1.2 V logic levels (VDDD), and works from -40 to 125 C.
 
 The selected tap of the string connects to the bases through a tree of transmission gates, so the
-switches carry only base current and their resistance stays out of the divider ratio.
+switches carry only base current and their resistance stays out of the divider ratio. The trim
+string, its tap tree and the divider around it are drawn as one array, and every bench of the
+macro simulates that array as extracted from its layout.
 
 ## Block diagram
 
@@ -17,15 +19,15 @@ switches carry only base current and their resistance stays out of the divider r
       │            │                   │                     │
  ┌────┴────┐  ┌────┴────────┐  C1, C2 ┌┴───────────┐  VCORE  ┌┴──────────┐
  │ startup ├─►│ brokaw_core ├────────►│ error_amp  ├────┬───►│  buffer   ├──► VREF
- └──▲──┬───┘  │ Q1 8 units  │         │ two-stage  │    │    │ two-stage │    100 pF
-    │  │ kick │ Q2 64 units │         │ Miller     │    │    │ Miller    │
+ └──▲──┬───┘  │ Q1 32 units │         │ two-stage  │    │    │ two-stage │    100 pF
+    │  │ kick │ Q2 256 units│         │ Miller     │    │    │ Miller    │
     │  └─────►│ R1 R2 loads ├─IB_EA──►└────────────┘    │    └─────▲─────┘
     │ SENSE   │ hv cascodes ├─IB_BUF──────────────────────────────┘
     └─────────┤ bias leg Q3 │                           │
               └──────▲──────┘                           │
                      │ VB (bases)                       │
               ┌──────┴──────────────────────────────────┴──┐
-              │ trim_array: RT, 32-tap string, RB to VSS    │
+              │ trim_array (drawn): RT, 32-tap string, RB   │
               │ five-level transmission-gate tap tree       │
               └──────▲──────────────────────────────────────┘
                      │ T4..T0, TB4..TB0 (VDD levels)
@@ -37,37 +39,74 @@ switches carry only base current and their resistance stays out of the divider r
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one run of
-`signoff run signoff/heron_trim.toml` on this tree. The corners are tt (3.3 V, 27 C), ss_cold
-(2.7 V, -40 C) and ff_hot (3.6 V, 125 C).
+The macro's figures come from one run of `signoff run signoff/heron_trim.toml` on this tree, made
+by `.ci/run` in a clean clone. In those benches the trim array is its netlist extracted from the
+drawn layout (capacitance only), and the core, error amplifier, start-up, level shifter and buffer
+are schematics with estimated wire loads. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C)
+and ff_hot (3.6 V, 125 C).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_tt | VREF after the controller's search, whole macro, tt | 1.197 to 1.203 V | 1.19949 |  |  |
-| function_corners | VREF after the search at each corner | 1.197 to 1.203 V | 1.19949 | 1.19893 | 1.20110 |
-| trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | 1.19949 | 1.19960 | 1.19955 |
-| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | 1.19892 to 1.20070 |  |  |
-| trim_step | mean trim step at tt | 2.0 to 3.0 mV | 2.51 |  |  |
-| trim_span | span margin around 1.200 V | 0 mV or more | 38.39 | 35.05 | 29.69 |
-| dnl | largest DNL | 0.5 LSB or less | 0.06394 | 0.06406 | 0.06383 |
-| monotonic | smallest step | 0 mV or more | 2.359 | 2.364 | 2.345 |
-| tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | 7.184 | 25.5 | 19.35 |
-| psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | 61.73 | 56.55 | 69.34 |
-| settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | 13.56 | 19.73 | 10.64 |
-| startup_off | start-up injection once settled | 100 nA or less | 3.5e-23 | 5.1e-32 | 1.4e-15 |
-| startup_recover | recovery from forced wrong states, worst | 50 us or less | 9.233 | 16.4 | 4.356 |
-| vce_max | highest npn13G2 VCE during the ramp | 1.4 V or less | 0.988 | 1.202 | 0.6493 |
+| function_tt | VREF after the controller's search, whole macro | 1.197 to 1.203 V | 1.19955 |  |  |
+| function_corners | VREF after the search at each corner | 1.197 to 1.203 V | 1.19955 | 1.19897 | 1.19935 |
+| trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | 1.19955 | 1.19964 | 1.19965 |
+| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | 1.19887 to 1.20118 |  |  |
+| trim_step | mean trim step | 2.0 to 3.0 mV | 2.511 |  |  |
+| trim_span | span margin around 1.200 V | 0 mV or more | 38.46 | 35.03 | 30.51 |
+| dnl | largest DNL | 0.5 LSB or less | 0.0639 | 0.0640 | 0.0638 |
+| monotonic | smallest step | 0 mV or more | 2.360 | 2.365 | 2.347 |
+| tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | 5.93 | 29.58 | 16.00 |
+| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | 5.45 to 23.97 |  |  |
+| psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | 69.74 | 63.52 | 80.59 |
+| settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | 14.69 | 22.92 | 11.38 |
+| overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | 0.005 | 0 | 2.28 |
+| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | 1.90 | 0.42 | 1.03 |
+| startup_off | start-up injection once settled | 100 nA or less | 3.6e-23 | 5.2e-32 | 1.4e-15 |
+| startup_recover | recovery from forced wrong states, worst | 50 us or less | 8.59 | 15.98 | 4.78 |
+| vce_max | highest npn13G2 VCE during the ramp | 1.4 V or less | 0.880 | 0.896 | 0.820 |
 | startup_slow | settling after the end of a 1 ms ramp | 50 us or less | 0 | 0 | 0 |
-| buffer_pm | buffer phase margin, 100 pF | 55 deg or more | 72.77 | 72.79 | 72.94 |
-| core_pm | core loop phase margin | 55 deg or more | 76.77 | 86.75 | 61.6 |
-| supply_current | supply current at tt | 120 uA or less | 74.34 |  |  |
-| noise_stretch | output noise, 10 Hz to 100 kHz, tt (stretch) | 40 uVrms or less | 82.89 |  |  |
+| buffer_pm | buffer phase margin, 100 pF | 55 deg or more | 82.09 | 82.52 | 81.43 |
+| core_pm | core loop phase margin | 55 deg or more | 92.50 | 103.13 | 76.91 |
+| supply_current | supply current | 120 uA or less | 94.67 |  |  |
+| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | 0 |  |  |
+| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | 0 |  |  |
+| tc_stretch | box TC (stretch) | 30 ppm/C or less | 5.93 | 29.58 | 16.00 |
+| noise_stretch | output noise, 10 Hz to 100 kHz (stretch) | 40 uVrms or less | 43.48 |  |  |
 
-The ss_cold and ff_hot entries of trimmed_27c and tc are taken at 27 C with that corner's process
-and supply. A startup_slow of 0 us means that VREF was already within 1.2 mV of its final value when
-the 1 ms ramp ended. Supply current includes the trim pins' VDDD current. The rows of the real-number
-model and of the controller's bench, reset test and flow are not built yet. They, the unmet stretch
-row and every other part still to come are listed in `signoff/pending`, which CI prints.
+The drawn array alone is judged by `signoff run signoff/trim_array.toml` on its extracted netlist,
+which also runs the kit's DRC (no violation) and LVS (678 devices and 14 ports match).
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| array_dnl | largest DNL of the TAP voltage over the 32 codes | 0.5 LSB or less | 0.0043 | 0.0022 | 0.0020 |
+| own_lub | N+ area outside NWell further than 20 um from a substrate tie | 0 | 0 |  |  |
+| own_wide_spacing | wide-metal spacing faults (Metal1 to Metal5, TopMetal2) | 0 | 0 |  |  |
+
+Rows overshoot_fast_ramp, overshoot_slow_ramp, tc_mismatch, psrr_wrong_state, psrr_nodeset, own_lub
+and own_wide_spacing are the project's own. The ss_cold and ff_hot entries of trimmed_27c and tc are
+taken at 27 C with that corner's process and supply. A startup_slow of 0 us means that VREF was
+already within 1.2 mV of its final value when the 1 ms ramp ended. Supply current includes the trim
+pins' VDDD current. The noise is an estimate from .noise and misses the stretch row, with the core
+(R2's thermal noise) as the largest share. The rows of the real-number model and of the
+controller's bench, reset test and flow are not built yet. They, the unmet stretch row and every
+other part still to come are listed in `signoff/pending`, which CI prints.
+
+Two planted faults are caught: crossed level-shifter outputs of bits 3 and 2 fail row monotonic,
+and two tap wires swapped in the layout script fail LVS of the array.
+
+The crossings of the ranges are recorded in `doc/crossings.md`, and the TC and untrimmed VREF over
+100 mismatch seeds in `doc/mismatch.md`.
+
+## Layout
+
+![trim array layout](doc/trim_array_layout.png)
+
+The trim array is 210 by 142 um. Its 554 rppd units sit in 19 rows of 33 with a ring of tied
+dummies. The 31 string units fill the middle row, and the RT and RB units fill row pairs placed
+symmetrically about it, so that a linear gradient cancels to first order in each kind. The tap
+tree stands beside the array in six columns, each with its own substrate and well ties.
+`scripts/draw_trim_array.py` draws it from the kit's PCells, and `make layout` writes
+`build/gds/trim_array.gds`.
 
 ## Ports
 
@@ -93,20 +132,24 @@ on the fuse outputs, and after a power cycle the controller drives the code read
 ## Using the project
 
 You need the tools that this machine provides: `signoff` (the project's sign-off command), ngspice
-45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Python 3 and make. Only a last line
-of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the
-pending list.
+45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module, Magic and Netgen
+(used by `signoff` for LVS and extraction), Icarus Verilog, Python 3, awk and make. Only a last
+line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is
+on the pending list.
 
-The main job trims the whole macro at typical and prints the code and VREF:
+The main job draws the trim array and trims the whole macro at typical, printing the code and VREF:
 
     make trim
 
-The tests run the measurement unit tests and then the whole sign-off at every corner:
+The tests run the unit tests of the measurement and rule scripts and then the whole sign-off of
+both configurations at every corner:
 
     make test
 
-`make core` prints the core's zero-TC base voltage, VBE and beta at both ends of the temperature
-range.
+`make core` prints the core's zero-TC base voltage, VBE, beta and headroom figures. Two records
+take longer than CI and are written to `doc/`: `make crossings` runs each block's shortest bench
+at the crossings of the ranges, and `make mismatch` runs the TC bench on 100 mismatch seeds.
+`make plot` redraws the layout picture.
 
 ## Layout of the tree
 
@@ -114,8 +157,8 @@ range.
 |---|---|
 | spice/ | one subcircuit a block, and the top level in `heron_trim.spice` |
 | rtl/ | the trim controller and its co-simulation wrapper |
-| benches/ | ngspice testbenches, one a row group, and the TC command bench |
-| scripts/ | the trim array generator and the measurement script |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurements, with their inputs in tests/cases |
-| doc/ | the design review table and the design failures |
+| benches/ | ngspice testbenches, one a row group, the command benches and the crossing corners |
+| scripts/ | the trim array netlist generator and layout script, the rule check, the measurements and the records |
+| signoff/ | both configurations, the locked limits and the pending list |
+| tests/ | unit tests, their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | the design review, the design failures, the crossings and mismatch records, the layout picture |
