@@ -5,6 +5,9 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
+
+import heron_measure as measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.I | re.M)
@@ -47,3 +50,13 @@ def simulate_checked(work, name, text, echo=("opcheck:",)):
     if code != 0 or re.search(r"^Error", output, re.M):
         raise DeckError(f"{name}: ngspice failed, see {pathlib.Path(work) / (name + '.log')}")
     return output
+
+
+def run_main(main):
+    """Exit with main's status, or with 1 and the reason when a deck or a measurement fails."""
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, DeckError, KeyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
