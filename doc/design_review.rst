@@ -150,7 +150,10 @@ and every other block as schematic, unless the line says otherwise.
      - medium
      - The second VBE of the bias stack is replaced by three units of the bias leg's emitter
        resistor carrying half its current, so the step tracks the bias leg. VCAS stays at 2.24 to
-       2.32 V over the corners and VDD - VCAS is 0.455 V at ss_cold (schematic core run).
+       2.32 V over the corners and VDD - VCAS is 0.455 V at ss_cold (schematic core run). The
+       tightest case moved to 125 C at 2.7 V, where VDD - VCAS is 0.32 V (ss) and 0.39 V (ff) and
+       the source keeps only 29 mV and 54 mV above VDSAT (``doc/crossings.md``). Every row still
+       holds there.
      - ``core`` prints ``vcas_headroom_v``, the source's VDS - VDSAT, the amplifier input pair's
        VDS - VDSAT and the operating VCE of Q1 and Q3. ``startup`` gives vce_max at every corner.
    * - Output noise is 82.9 uVrms, 64% of it the 1/f noise of the buffer's NMOS mirror.
