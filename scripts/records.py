@@ -61,12 +61,17 @@ def run_signoff(config, benches, corners, out, jobs, samples=None, reuse=False):
     saved = pathlib.Path(out) / "records_stdout.txt"
     if reuse:
         print(f"records: reading {saved}", flush=True)
-        return command, saved.read_text().splitlines()
-    print("records: " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
-    print(result.stdout, end="", flush=True)
-    saved.write_text(result.stdout)
-    return command, result.stdout.splitlines()
+        lines = saved.read_text().splitlines()
+    else:
+        print("records: " + " ".join(command), flush=True)
+        header = f"records: revision {revision()}"
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
+        print(result.stdout, end="", flush=True)
+        saved.write_text(header + "\n" + result.stdout)
+        lines = [header] + result.stdout.splitlines()
+    if not lines or not lines[0].startswith("records: revision "):
+        raise measure.MeasureError(f"{saved}: the revision of the run is not recorded")
+    return command, lines[0].removeprefix("records: revision "), lines[1:]
 
 
 def revision():
@@ -133,10 +138,10 @@ def crossings_table(out, benches, corners):
 
 def command_crossings(args):
     out = ROOT / "build" / "crossings"
-    main_command, main_lines = run_signoff("benches/crossings.toml", CROSSING_BENCHES,
+    main_command, main_revision, main_lines = run_signoff("benches/crossings.toml", CROSSING_BENCHES,
                                            CROSSING_CORNERS, out / "blocks", args.jobs,
                                            reuse=args.reuse)
-    stick_command, stick_lines = run_signoff("benches/crossings.toml", STICK_BENCHES,
+    stick_command, _, stick_lines = run_signoff("benches/crossings.toml", STICK_BENCHES,
                                              STICK_CORNERS, out / "stick", args.jobs,
                                              reuse=args.reuse)
 
@@ -144,7 +149,7 @@ def command_crossings(args):
             "Each block's shortest bench was run once at the crossings of the specification's "
             "ranges. The corners are defined in `benches/crossings.toml`. This file is written "
             "by `make crossings` (scripts/records.py), and every figure below comes from that run "
-            f"on revision {revision()}.", "",
+            f"on revision {main_revision}.", "",
             f"    {' '.join(main_command)}", f"    {' '.join(stick_command)}", "",
             netlist_note(main_lines), "",
             "## Rows at the crossings", ""]
@@ -189,8 +194,8 @@ def mismatch_rows(spec):
 
 def command_mismatch(args):
     out = ROOT / "build" / "mismatch"
-    command, lines = run_signoff("signoff/heron_trim.toml", ["tc"], ["tt"], out, args.jobs,
-                                 samples=args.samples, reuse=args.reuse)
+    command, run_revision, lines = run_signoff("signoff/heron_trim.toml", ["tc"], ["tt"], out,
+                                               args.jobs, samples=args.samples, reuse=args.reuse)
     rows = mismatch_rows(out / "spec")
     good = [row for _, row, _ in rows if row]
     failed = [(number, reason) for number, row, reason in rows if not row]
@@ -203,7 +208,7 @@ def command_mismatch(args):
             "of signoff. For each sample it sweeps the 32 codes at 27 C, applies the "
             "controller's search rule, and sweeps -40 to 125 C at the searched code. This file "
             "is written by `make mismatch` (scripts/records.py), and every figure below comes "
-            f"from that run on revision {revision()}.", "",
+            f"from that run on revision {run_revision}.", "",
             f"    {' '.join(command)}", "", netlist_note(lines), "", "## Summary", "",
             "| Figure | Mean | Sigma | Least | Greatest |", "|---|---|---|---|---|"]
     if len(good) >= 2:
