@@ -59,4 +59,3 @@ def run_main(main):
     except (measure.MeasureError, DeckError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-

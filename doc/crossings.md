@@ -1,9 +1,9 @@
 # Crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges. The corners are defined in `benches/crossings.toml`. This file is written by `make crossings` (scripts/records.py), and every figure below comes from that run on revision d8be2c0.
+Each block's shortest bench was run once at the crossings of the specification's ranges. The corners are defined in `benches/crossings.toml`. This file is written by `make crossings` (scripts/records.py), and every figure below comes from that run on revision 5dfeabc.
 
-    signoff sim benches/crossings.toml core dac psrr core_loop buffer_loop startup --corner ss_cold_3v6,ff_hot_2v7,ss_hot_2v7,ff_cold_3v6,sf,fs,ss_fast_passives,ff_slow_passives -j 3 --out /work/main/build/crossings/blocks
-    signoff sim benches/crossings.toml recover slowramp --corner ss_cold,ff_hot_2v7 -j 3 --out /work/main/build/crossings/stick
+    signoff sim benches/crossings.toml core dac psrr core_loop buffer_loop startup --corner ss_cold_3v6,ff_hot_2v7,ss_hot_2v7,ff_cold_3v6,sf,fs,ss_fast_passives,ff_slow_passives -j 4 --out /work/main/build/crossings/blocks
+    signoff sim benches/crossings.toml recover slowramp --corner ss_cold,ff_hot_2v7 -j 4 --out /work/main/build/crossings/stick
 
 Not a sign-off. Schematic of buffer, brokaw_core, error_amp, startup, level_shift; runs in build/crossings/blocks/spec
 
@@ -19,7 +19,7 @@ row startup_off, met on the schematic: 6.93342e-32 nA (at most 100) at ss_cold_3
 row vce_max, met on the schematic: 0.934079 V (at most 1.4) at ss_cold_3v6; 8 values from 0.79706 to 0.93408
 row buffer_pm, met on the schematic: 80.15247 deg (at least 55) at ff_cold_3v6; 8 values from 80.152 to 83.519
 row core_pm, met on the schematic: 78.55075 deg (at least 55) at ff_hot_2v7; 8 values from 78.551 to 103.42
-row overshoot_fast_ramp, not measured: overshoot_mv is 0.0037989 against at most 12 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["overshoot_mv"]
+row overshoot_fast_ramp, met on the schematic: 0.00379888 mV (at most 12) at ss_fast_passives; 8 values from 0 to 0.0037989
 row startup_recover, met on the schematic: 15.9833 us (at most 50) at ss_cold; 2 values from 5.3714 to 15.983
 row startup_slow, met on the schematic: 0 us (at most 50) at ss_cold; 2 values from 0 to 0
 row overshoot_slow_ramp, met on the schematic: 0.727426 mV (at most 12) at ff_hot_2v7; 2 values from 0.42068 to 0.72743
@@ -52,15 +52,10 @@ row overshoot_slow_ramp, met on the schematic: 0.727426 mV (at most 12) at ff_ho
 
 | Figure | ss_cold_3v6 | ff_hot_2v7 | ss_hot_2v7 | ff_cold_3v6 | sf | fs | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-
-No figure at ss_cold_3v6: no figure printed
-No figure at ff_hot_2v7: no figure printed
-No figure at ss_hot_2v7: no figure printed
-No figure at ff_cold_3v6: no figure printed
-No figure at sf: no figure printed
-No figure at fs: no figure printed
-No figure at ss_fast_passives: no figure printed
-No figure at ff_slow_passives: no figure printed
+| step_mv | 2.517 | 2.498 | 2.573 | 2.49 | 2.511 | 2.511 | 2.55 | 2.484 |
+| step_min_mv | 2.365 | 2.348 | 2.421 | 2.339 | 2.36 | 2.36 | 2.397 | 2.334 |
+| dnl_max_lsb | 0.06401 | 0.06379 | 0.06271 | 0.06424 | 0.0639 | 0.0639 | 0.06356 | 0.0641 |
+| span_margin_mv | 35.07 | 30.57 | 29.9 | 33.35 | 38.47 | 38.46 | 27.08 | 27.91 |
 
 ### psrr
 
@@ -72,29 +67,15 @@ No figure at ff_slow_passives: no figure printed
 
 | Figure | ss_cold_3v6 | ff_hot_2v7 | ss_hot_2v7 | ff_cold_3v6 | sf | fs | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-
-No figure at ss_cold_3v6: no figure printed
-No figure at ff_hot_2v7: no figure printed
-No figure at ss_hot_2v7: no figure printed
-No figure at ff_cold_3v6: no figure printed
-No figure at sf: no figure printed
-No figure at fs: no figure printed
-No figure at ss_fast_passives: no figure printed
-No figure at ff_slow_passives: no figure printed
+| pm_deg | 103.4 | 78.55 | 92.85 | 89.11 | 92.65 | 92.32 | 82.68 | 100.2 |
+| ugf_hz | 5.309e+05 | 1.03e+06 | 6.212e+05 | 8.617e+05 | 7.164e+05 | 7.187e+05 | 9.05e+05 | 5.944e+05 |
 
 ### buffer_loop
 
 | Figure | ss_cold_3v6 | ff_hot_2v7 | ss_hot_2v7 | ff_cold_3v6 | sf | fs | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-
-No figure at ss_cold_3v6: no figure printed
-No figure at ff_hot_2v7: no figure printed
-No figure at ss_hot_2v7: no figure printed
-No figure at ff_cold_3v6: no figure printed
-No figure at sf: no figure printed
-No figure at fs: no figure printed
-No figure at ss_fast_passives: no figure printed
-No figure at ff_slow_passives: no figure printed
+| pm_deg | 82.66 | 81.27 | 83.52 | 80.15 | 81.93 | 82.24 | 80.57 | 83.36 |
+| ugf_hz | 1.267e+05 | 2.906e+05 | 1.551e+05 | 2.392e+05 | 1.851e+05 | 1.825e+05 | 2.472e+05 | 1.441e+05 |
 
 ### startup
 
