@@ -427,7 +427,6 @@ def draw(top_units, bottom_units):
                 drawing.label(METAL4, x0 + x, tree_top - 0.5, name)
 
         # Substrate tie strip on the left, well tie strip on the right
-        low_y = min(gate[1] for gates in levels for gate in gates if gate[0] == column)
         strip(drawing, "ptap1", x0 + TIE_X, tree_bottom, 1.0, tree_top - tree_bottom)
         well_low = low_y + PMOS_Y - 1.0
         strip(drawing, "ntap1", x0 + WELL_TIE_X, well_low, 1.0, vdd_y + 0.5 - well_low)
@@ -459,7 +458,7 @@ def draw(top_units, bottom_units):
         drawing.vwire(METAL1, inner[0] + 0.5, y, outer[1] + 0.5 if y == inner[1] else outer[3] - 0.5, 0.84)
     drawing.label(METAL1, outer[0] + 0.5, (outer[1] + outer[3]) / 2, "VSS")
     for column in range(BITS + 1):
-        x0 = tree_left + column * COLUMN_WIDTH + TIE_X + 0.5
+        x0 = column_x(column) + TIE_X + 0.5
         drawing.box(METAL1, x0 - 0.42, outer[1] + 0.5, x0 + 0.42, tree_bottom + 0.5)
         drawing.box(METAL1, x0 - 0.42, tree_top - 0.5, x0 + 0.42, outer[3] - 0.5)
     return drawing
