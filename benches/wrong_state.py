@@ -9,7 +9,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import heron_bench as bench  # noqa: E402
 import heron_measure as measure  # noqa: E402
-import records  # noqa: E402
 
 # Starting guesses in each wrong state
 # Zero state: no current anywhere, bases and collector bias at VSS, PMOS gates at VDD.
@@ -28,7 +27,7 @@ FORCES = {
 
 
 def psrr(output):
-    figures = records.figures_from_log(output)
+    figures = measure.figures_from_log(output)
     return figures.get("psrr_db")
 
 

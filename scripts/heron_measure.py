@@ -15,6 +15,7 @@ NOMINAL_TEMP = 27.0
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 NOT_FINITE = re.compile(r"[+-]?(?:nan|inf|infinity)", re.I)
 FIGURE = re.compile(r"\s*([A-Za-z_][\w.()\[\]:#-]*)\s*=\s*(\S+)\s*")
+LOG_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 RULE = re.compile(r"-{10,}")
 
 
@@ -122,6 +123,18 @@ def parse_figures(text, source="figures"):
 
 def read_figures(path):
     return parse_figures(read_text(path), str(path))
+
+
+def figures_from_log(text, source="log"):
+    """Figures printed as 'name = number' lines among the rest of an ngspice log."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = LOG_FIGURE.match(line)
+        if not match:
+            continue
+        name, token = match.groups()
+        figures[name] = parse_number(token, f"{source}:{number}")
+    return figures
 
 
 def require(figures, *names):

@@ -4,7 +4,6 @@
 import argparse
 import math
 import pathlib
-import re
 import statistics
 import subprocess
 import sys
@@ -12,8 +11,6 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import heron_measure as measure  # noqa: E402
-
-LOG_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 # Crossing corners of benches/crossings.toml, and the benches run at each
 CROSSING_CORNERS = ["ss_cold_3v6", "ff_hot_2v7", "ss_hot_2v7", "ff_cold_3v6", "sf", "fs",
@@ -23,18 +20,6 @@ CROSSING_BENCHES = ["core", "dac", "psrr", "core_loop", "buffer_loop", "startup"
 # Wrong-state runs at the lowest supply, cold and hot
 STICK_CORNERS = ["ss_cold", "ff_hot_2v7"]
 STICK_BENCHES = ["recover", "slowramp"]
-
-
-def figures_from_log(text, source="log"):
-    """Figures printed as 'name = number' lines among the rest of an ngspice log."""
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = LOG_FIGURE.match(line)
-        if not match:
-            continue
-        name, token = match.groups()
-        figures[name] = measure.parse_number(token, f"{source}:{number}")
-    return figures
 
 
 def summary(values):
@@ -95,7 +80,7 @@ def bench_figures(folder):
     for log in logs:
         if log.exists():
             text = log.read_text(errors="replace")
-            figures.update(figures_from_log(text, str(log)))
+            figures.update(measure.figures_from_log(text, str(log)))
             errors += [line.strip() for line in text.splitlines()
                        if "rror" in line or "no figure" in line]
     if figures:
@@ -167,7 +152,7 @@ def command_crossings(args):
 
 def sample_row(folder):
     codes = measure.read_code_table(folder / "codes.txt")
-    figures = figures_from_log((folder / "command.log").read_text(errors="replace"),
+    figures = measure.figures_from_log((folder / "command.log").read_text(errors="replace"),
                                str(folder / "command.log"))
     (tc_ppm,) = measure.require(figures, "tc_ppm")
     code = measure.search_code(codes)

@@ -26,16 +26,16 @@ ugf_hz = 8.1e5
 class FiguresFromLogTest(unittest.TestCase):
 
     def test_known_log(self):
-        figures = records.figures_from_log(LOG)
+        figures = measure.figures_from_log(LOG)
         self.assertEqual(figures, {"psrr_db": 61.6208, "ugf_hz": 8.1e5})
 
     def test_prose_with_equals_is_not_a_figure(self):
-        self.assertEqual(records.figures_from_log("VREF ends 2 mV = too far\n"), {})
+        self.assertEqual(measure.figures_from_log("VREF ends 2 mV = too far\n"), {})
 
     def test_garbled_value_fails(self):
         for text in ("psrr_db = 6l.2\n", "tc_ppm = nan\n"):
             with self.subTest(text=text), self.assertRaises(measure.MeasureError):
-                records.figures_from_log(text)
+                measure.figures_from_log(text)
 
 
 class BenchFiguresTest(unittest.TestCase):
