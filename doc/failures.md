@@ -118,3 +118,12 @@ At ss, -40 C, 2.7 V the cascode-bias source had 82 mV across it against a VDSAT 
 two VBE at -40 C pushed VCAS to 2.62 V. The second VBE is now a resistor step that tracks the bias
 leg's emitter, and VDD - VCAS is 0.455 V there.
 
+
+## Output noise above the stretch row
+The first whole macro gave 82.9 uVrms from 10 Hz to 100 kHz at tt (schematic), 64% of it 1/f noise
+of the buffer's NMOS mirror. A trial copy of the buffer with a 24u/4u mirror and 10u/4u input pairs
+gave 51.4 uVrms at the same phase margin. The buffer now has a 48u/8u mirror and four 40u/2u input
+pairs, and the error amplifier 20 kOhm of degeneration with 5 pF, which gives 43.5 uVrms (signoff run
+in CI, extracted trim array). About two thirds of the rest is the core's, mostly R2's thermal noise,
+so the buffer alone cannot reach 40 uVrms. A filter ahead of the buffer with a start-up bypass was
+not built. The row stays in signoff/pending with its best figure.
