@@ -28,23 +28,24 @@ module trim_ctrl #(
     logic [4:0]            mask;
     logic [COUNT_BITS-1:0] count;
     logic                  held;
-    logic                  start_prev;
     logic [1:0]            cmp_sync;
+    logic [2:0]            start_sync;
     logic                  start_edge;
 
-    assign start_edge = start && !start_prev;
-
-    // The tester compare bit is asynchronous to clk and can sit near its threshold,
-    // so it is resynchronised. Its two cycles of latency come out of the settling time.
+    // Resynchronise the tester's inputs
+    // Both come from the tester, asynchronous to clk, and cmp can sit near its threshold.
+    // The two cycles of cmp latency come out of the settling time.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cmp_sync   <= 2'b00;
-            start_prev <= 1'b0;
+            start_sync <= 3'b000;
         end else begin
             cmp_sync   <= {cmp_sync[0], cmp};
-            start_prev <= start;
+            start_sync <= {start_sync[1:0], start};
         end
     end
+
+    assign start_edge = start_sync[1] && !start_sync[2];
 
     // Step through the bits
     always_ff @(posedge clk or negedge rst_n) begin
