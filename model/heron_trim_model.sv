@@ -37,18 +37,14 @@ module heron_trim_model #(
 
     // Core voltage at the bases
     // VBE falls from the bandgap voltage with T and bends by ETA VT ln(T/T0).
-    always @* begin
-        t     = temp_c + ZERO_C;
-        vt    = K_OVER_Q * t;
-        vbe   = VG0 - (VG0 - VBE0) * t / T0 - ETA * vt * $ln(t / T0);
-        vptat = VPTAT0 * t / T0;
-        vb    = vbe + vptat;
-    end
+    assign t     = temp_c + ZERO_C;
+    assign vt    = K_OVER_Q * t;
+    assign vbe   = VG0 - (VG0 - VBE0) * t / T0 - ETA * vt * $ln(t / T0);
+    assign vptat = VPTAT0 * t / T0;
+    assign vb    = vbe + vptat;
 
     // Divider gain, 1/x in the resistance below the tap
-    always @* begin
-        gain = RTOT / (RB + 31.0 - real'(code));
-        vref = vb * gain * (1.0 + KVDD * (vdd - VDD0)) + offset;
-    end
+    assign gain = RTOT / (RB + 31.0 - real'(code));
+    assign vref = vb * gain * (1.0 + KVDD * (vdd - VDD0)) + offset;
 
 endmodule
