@@ -2,19 +2,21 @@
 
 `timescale 1ns/1ps
 
+// Defaults are the model bench's fit at tt, which overrides them with its own.
 module heron_trim_model #(
-    // Core, Q1's base-emitter voltage and the PTAT term at T0
-    parameter real VG0    = 1.1594,
-    parameter real VBE0   = 0.68452,
-    parameter real ETA    = 3.6431,
-    parameter real VPTAT0 = 0.35607,
+    // Core terms at T0 and NF's temperature coefficient
+    parameter real VG0    = 1.0535,
+    parameter real VBE0   = 0.63456,
+    parameter real ETA    = 1.4118,
+    parameter real VPTAT0 = 0.41023,
+    parameter real TNF    = 1.5e-4,
 
-    // Divider in string units: RT + 31 + RB above VSS, RB + 31 - code below the tap
-    parameter real RTOT   = 554.94,
-    parameter real RB     = 465.95,
+    // Divider in string units, RTOT in all and RB + 31 - code below the tap
+    parameter real RTOT   = 547.82,
+    parameter real RB     = 462.14,
 
     // Supply term about VDD0
-    parameter real KVDD   = 1.0e-4,
+    parameter real KVDD   = -3.92e-5,
     parameter real VDD0   = 3.3
 ) (
     input  real        temp_c,
@@ -32,16 +34,19 @@ module heron_trim_model #(
     real vt;
     real vbe;
     real vptat;
+    real nf;
     real vb;
     real gain;
 
     // Core voltage at the bases
-    // VBE falls from the bandgap voltage with T and bends by ETA VT ln(T/T0).
+    // VBE falls from VG0 with T and bends by ETA VT ln(T/T0). The kit's card scales NF by
+    // (1 + TNF (T - T0)) and leaves IS(T) at the nominal NF, so the whole sum takes that factor.
     assign t     = temp_c + ZERO_C;
     assign vt    = K_OVER_Q * t;
     assign vbe   = VG0 - (VG0 - VBE0) * t / T0 - ETA * vt * $ln(t / T0);
     assign vptat = VPTAT0 * t / T0;
-    assign vb    = vbe + vptat;
+    assign nf    = 1.0 + TNF * (t - T0);
+    assign vb    = nf * (vbe + vptat);
 
     // Divider gain, 1/x in the resistance below the tap
     assign gain = RTOT / (RB + 31.0 - real'(code));

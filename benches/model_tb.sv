@@ -1,0 +1,59 @@
+// Model over code, temperature and supply
+
+`timescale 1ns/1ps
+
+module model_tb #(
+    parameter real VG0    = 1.0535,
+    parameter real VBE0   = 0.63456,
+    parameter real ETA    = 1.4118,
+    parameter real VPTAT0 = 0.41023,
+    parameter real TNF    = 1.5e-4,
+    parameter real RTOT   = 547.82,
+    parameter real RB     = 462.14,
+    parameter real KVDD   = -3.92e-5,
+    parameter real VDD0   = 3.3,
+    parameter real TEMP   = 27.0,
+    parameter int  CODE   = 16
+);
+
+    real        temp_c;
+    real        vdd;
+    real        offset;
+    real        vref;
+    logic [4:0] code;
+
+    heron_trim_model #(
+        .VG0(VG0), .VBE0(VBE0), .ETA(ETA), .VPTAT0(VPTAT0), .TNF(TNF),
+        .RTOT(RTOT), .RB(RB), .KVDD(KVDD), .VDD0(VDD0)
+    ) model (
+        .temp_c(temp_c), .vdd(vdd), .code(code), .offset(offset), .vref(vref)
+    );
+
+    initial begin
+        offset = 0.0;
+
+        // Sweep the codes at the corner's temperature and supply
+        temp_c = TEMP;
+        vdd    = VDD0;
+        for (int step = 0; step < 32; step++) begin
+            code = step[4:0];
+            #1 $display("code %0d %.9f", step, vref);
+        end
+
+        // Sweep temperature at the reference code
+        code = CODE[4:0];
+        for (int step = 0; step <= 33; step++) begin
+            temp_c = -40.0 + 5.0 * step;
+            #1 $display("temp %.3f %.9f", temp_c, vref);
+        end
+
+        // Step the supply at the corner's temperature
+        temp_c = TEMP;
+        for (int step = 0; step <= 9; step++) begin
+            vdd = 2.7 + 0.1 * step;
+            #1 $display("supply %.3f %.9f", vdd, vref);
+        end
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Fit of the real-number model"""
+
+import math
+
+import heron_measure as measure
+from heron_measure import MeasureError
+
+K_OVER_Q = 8.617333e-5
+T0 = 300.15
+ZERO_C = 273.15
+
+# The kit's npn13G2 card scales NF by (1 + TNF (T - T0)) while IS(T) keeps the nominal NF,
+# so the whole core voltage carries that factor.
+TNF = 1.5e-4
+CODES = measure.CODES
+TOP_CODE = CODES - 1
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting on a small square system."""
+    size = len(vector)
+    rows = [list(map(float, row)) + [float(value)] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise MeasureError("fit is singular, the data do not fix every parameter")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            share = rows[row][column] / rows[column][column]
+            for index in range(column, size + 1):
+                rows[row][index] -= share * rows[column][index]
+    result = [0.0] * size
+    for row in range(size - 1, -1, -1):
+        known = sum(rows[row][index] * result[index] for index in range(row + 1, size))
+        result[row] = (rows[row][size] - known) / rows[row][row]
+    return result
+
+
+def least_squares(basis_rows, values):
+    """Coefficients that fit values as a sum of the basis columns, by the normal equations."""
+    width = len(basis_rows[0])
+    if len(basis_rows) < width:
+        raise MeasureError(f"{len(basis_rows)} points cannot fix {width} parameters")
+    normal = [[sum(row[i] * row[j] for row in basis_rows) for j in range(width)] for i in range(width)]
+    right = [sum(row[i] * value for row, value in zip(basis_rows, values)) for i in range(width)]
+    return solve(normal, right)
+
+
+def finite_pairs(first, second, names):
+    left, right = measure.paired(first, second, float, names)
+    if not all(math.isfinite(value) for value in left + right):
+        raise MeasureError(f"{names[0]} or {names[1]} hold a value that is not finite")
+    return left, right
+
+
+def fit_divider(codes, vrefs):
+    """RB and VB RTOT from VREF = VB RTOT / (RB + 31 - code), with 1/VREF a straight line in code."""
+    codes, vrefs = finite_pairs(codes, vrefs, ("codes", "values"))
+    seen = sorted(round(code) for code in codes)
+    if any(abs(code - round(code)) > 1e-6 for code in codes) or seen != list(range(CODES)):
+        raise MeasureError(f"divider fit needs each code 0 to {TOP_CODE} once")
+    if min(vrefs) <= 0:
+        raise MeasureError("divider fit needs positive VREF values")
+
+    intercept, slope = least_squares([[1.0, code] for code in codes], [1.0 / value for value in vrefs])
+    if slope >= 0:
+        raise MeasureError("VREF does not rise with the code, so the divider law does not fit")
+    return {"RB": -intercept / slope - TOP_CODE, "VB_RTOT": -1.0 / slope}
+
+
+def divider_vref(params, code):
+    return params["VB_RTOT"] / (params["RB"] + TOP_CODE - code)
+
+
+def line_error_mv(codes, vrefs):
+    """Largest distance in mV of VREF by code from its least-squares straight line."""
+    codes, vrefs = finite_pairs(codes, vrefs, ("codes", "values"))
+    if len(set(codes)) < 3:
+        raise MeasureError("a straight-line error needs three distinct codes")
+    intercept, slope = least_squares([[1.0, code] for code in codes], vrefs)
+    return 1e3 * max(abs(intercept + slope * code - value) for code, value in zip(codes, vrefs))
+
+
+def vbe_basis(temp_c):
+    """Columns of VBE(T) = VG0 (1 - T/T0) + VBE0 T/T0 - ETA VT ln(T/T0)."""
+    kelvin = temp_c + ZERO_C
+    if kelvin <= 0:
+        raise MeasureError(f"temperature {temp_c:g} C is below absolute zero")
+    ratio = kelvin / T0
+    return [1.0 - ratio, ratio, -K_OVER_Q * kelvin * math.log(ratio)]
+
+
+def nf_factor(temp_c):
+    return 1.0 + TNF * (temp_c + ZERO_C - T0)
+
+
+def fit_vbe(temps_c, vbes):
+    """VG0, VBE0 and ETA of Q1's base-emitter voltage over temperature, NF factor taken out."""
+    temps, values = finite_pairs(temps_c, vbes, ("temperatures", "VBE values"))
+    if len(set(temps)) < 3:
+        raise MeasureError("VBE fit needs three distinct temperatures")
+    vg0, vbe0, eta = least_squares([vbe_basis(temp) for temp in temps],
+                                   [value / nf_factor(temp) for temp, value in zip(temps, values)])
+    return {"VG0": vg0, "VBE0": vbe0, "ETA": eta}
+
+
+def vbe_at(params, temp_c):
+    """VBE before the NF factor."""
+    return sum(coefficient * column for coefficient, column in
+               zip((params["VG0"], params["VBE0"], params["ETA"]), vbe_basis(temp_c)))
+
+
+def fit_ptat(params, temps_c, vrefs, vref_nominal):
+    """VPTAT0, so that the core voltage follows VREF(T)/VREF(T0) times its value at T0."""
+    temps, values = finite_pairs(temps_c, vrefs, ("temperatures", "values"))
+    if len(set(temps)) < 2:
+        raise MeasureError("PTAT fit needs two distinct temperatures")
+    if not (math.isfinite(vref_nominal) and vref_nominal > 0):
+        raise MeasureError("PTAT fit needs a positive nominal VREF")
+
+    # Solve f (VBE(T) + P x) = (VBE0 + P) r for P, with f the NF factor, x = T/T0 and r = VREF(T)/VREF(T0)
+    slopes, rests = [], []
+    for temp, value in zip(temps, values):
+        ratio = value / vref_nominal
+        factor = nf_factor(temp)
+        slopes.append(factor * (temp + ZERO_C) / T0 - ratio)
+        rests.append(params["VBE0"] * ratio - factor * vbe_at(params, temp))
+    (vptat0,) = least_squares([[slope] for slope in slopes], rests)
+    return vptat0
+
+
+def fit_supply(vdds, vrefs, vdd0):
+    """KVDD, the relative change of VREF for each volt of VDD about VDD0."""
+    supplies, values = finite_pairs(vdds, vrefs, ("supplies", "values"))
+    if len(set(supplies)) < 2:
+        raise MeasureError("supply fit needs two distinct supplies")
+    intercept, slope = least_squares([[1.0, vdd - vdd0] for vdd in supplies], values)
+    if intercept <= 0:
+        raise MeasureError("supply fit gives a VREF at or below zero")
+    return slope / intercept
+
+
+def fit_model(codes, code_vrefs, temps_c, vbes, temp_vrefs, temp_code, vdds, supply_vrefs, vdd0):
+    """Every parameter of heron_trim_model from the three runs."""
+    divider = fit_divider(codes, code_vrefs)
+    params = fit_vbe(temps_c, vbes)
+    params["VPTAT0"] = fit_ptat(params, temps_c, temp_vrefs, divider_vref(divider, temp_code))
+    params["RB"] = divider["RB"]
+    params["RTOT"] = divider["VB_RTOT"] / (params["VBE0"] + params["VPTAT0"])
+    params["KVDD"] = fit_supply(vdds, supply_vrefs, vdd0)
+    params["VDD0"] = vdd0
+    params["TNF"] = TNF
+    return params
+
+
+def model_vref(params, temp_c, vdd, code):
+    """The model's equation, for the tests and for reading the fit."""
+    kelvin = temp_c + ZERO_C
+    vb = nf_factor(temp_c) * (vbe_at(params, temp_c) + params["VPTAT0"] * kelvin / T0)
+    gain = params["RTOT"] / (params["RB"] + TOP_CODE - code)
+    return vb * gain * (1 + params["KVDD"] * (vdd - params["VDD0"]))
+
+
+def read_columns(path, count):
+    """Columns of a table that must have exactly count of them."""
+    rows = measure.read_table(path)
+    if len(rows[0]) != count:
+        raise MeasureError(f"{path}: {len(rows[0])} columns, expected {count}")
+    return [list(column) for column in zip(*rows)]
