@@ -9,6 +9,7 @@ import tempfile
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+FAULT = ROOT / "tests" / "faults" / "fuse_before_last_clear.patch"
 SCRATCH = tempfile.TemporaryDirectory()
 
 # Bench that prints its figures and then stops on a fatal error
@@ -72,6 +73,19 @@ class CleanControllerTest(unittest.TestCase):
         result = run("ctrl_reset")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(figures(result.stdout), {"unknown_outputs": 0})
+
+
+class FaultTest(unittest.TestCase):
+
+    def test_fuse_fault_fails_even_codes(self):
+        # Every search that ends on an even code (24 of them) shows the next code on the fuse pins
+        tree = copy_tree()
+        patched = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tree,
+                                 capture_output=True, text=True, check=False)
+        self.assertEqual(patched.returncode, 0, patched.stdout + patched.stderr)
+        result = run("ctrl_bench", tree)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(figures(result.stdout), {"failures": 24, "cases": 32})
 
 
 class RunnerErrorTest(unittest.TestCase):
