@@ -296,6 +296,17 @@ module ctrl_bench;
         expect_steady("after reset", programmed, 5'd0, 1'b0);
         expect_stored("after reset");
 
+        // Reset again with start held high, which must launch no search
+        $display("reset: start held high through reset");
+        #(PERIOD * 0.3) start = 1'b1;
+        #(PERIOD * 0.4) rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        #(PERIOD / 4) rst_n = 1'b1;
+        repeat (2 * WAIT) @(negedge clk);
+        expect_steady("start high through reset", programmed, 5'd0, 1'b0);
+        #(PERIOD * 0.3) start = 1'b0;
+        expect_steady("start falls after reset", programmed, 5'd0, 1'b0);
+
         // Move the start rise across a clock edge
         $display("start: rises from 3 ns before to 3 ns after a clock edge");
         count = 0;

@@ -34,11 +34,12 @@ module trim_ctrl #(
 
     // Resynchronise the tester's inputs
     // Both come from the tester, asynchronous to clk, and cmp can sit near its threshold.
-    // The two cycles of cmp latency come out of the settling time.
+    // The two cycles of cmp latency come out of the settling time. The start stages reset high,
+    // so that a start held high through reset launches no search over the programmed code.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cmp_sync   <= 2'b00;
-            start_sync <= 3'b000;
+            start_sync <= 3'b111;
         end else begin
             cmp_sync   <= {cmp_sync[0], cmp};
             start_sync <= {start_sync[1:0], start};
