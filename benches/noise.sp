@@ -7,6 +7,11 @@ Vddd vddd 0 {vddd}
 
 .control
 noise v(vref) vdd dec 20 10 100k 1
+
+* Write the output noise density for the datasheet
+setplot noise1
+wrdata noise.txt onoise_spectrum
+
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"

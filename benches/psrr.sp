@@ -10,5 +10,8 @@ ac dec 20 10 1meg
 let rejection = -db(v(vref))
 meas ac psrr_db find rejection at=1k > /dev/null
 echo "psrr_db = $&psrr_db"
+
+* Write the rejection curve for the datasheet
+wrdata psrr.txt rejection
 .endc
 .end

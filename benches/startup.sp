@@ -62,5 +62,16 @@ echo "settle_us = $&settle_us"
 echo "overshoot_mv = $&overshoot_mv"
 echo "kick_na = $&kick_na"
 echo "vce_max_v = $&vce_max_v"
+
+* Write VREF and VDD on a 0.2 us grid for the datasheet
+* The transient holds several thousand points, so it is resampled to keep the table small.
+set tranplot = $curplot
+setplot new
+compose time_grid start=0 stop=100u step=0.2u
+setscale time_grid
+let vref_grid = interpolate({$tranplot}.v(vref))
+let vdd_grid = interpolate({$tranplot}.v(vdd))
+set wr_singlescale
+wrdata startup.txt vref_grid vdd_grid
 .endc
 .end
