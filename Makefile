@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 TRIM_NT := 58
 TRIM_NB := 465
 
-.PHONY: all rtl netlists layout plot trim core test unit signoff crossings mismatch clean
+.PHONY: all rtl netlists layout plot plots trim core test unit signoff crossings mismatch clean
 
 all: rtl netlists layout
 
@@ -32,6 +32,10 @@ build/gds/trim_array.gds: scripts/draw_trim_array.py Makefile
 # Picture of the layout for the documents
 plot: build/gds/trim_array.gds
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/trim_array.gds doc/trim_array_layout.png
+
+# Datasheet plots from the last sign-off run
+plots:
+	python3 scripts/plot_datasheet.py --runs build/signoff/heron_trim/spec doc/plots
 
 # Whole macro trimmed at typical
 trim: all

@@ -151,6 +151,11 @@ take longer than CI and are written to `doc/`: `make crossings` runs each block'
 at the crossings of the ranges, and `make mismatch` runs the TC bench on 100 mismatch seeds.
 `make plot` redraws the layout picture.
 
+After a sign-off run, `make plots` draws the datasheet plots into `doc/plots` from the tables that
+the tc, psrr, startup, noise and model benches leave in `build/signoff/heron_trim/spec`. It needs
+matplotlib (`python3 -m pip install matplotlib`) and fails when any table is missing or cannot be
+read.
+
 ## Layout of the tree
 
 | Folder | Contents |
