@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 TRIM_NT := 58
 TRIM_NB := 465
 
-.PHONY: all rtl netlists layout plot trim core test unit signoff crossings mismatch clean
+.PHONY: all rtl netlists layout plot trim core flow test unit signoff crossings mismatch clean
 
 all: rtl netlists layout
 
@@ -40,6 +40,10 @@ trim: all
 # Core over temperature
 core: all
 	signoff sim $(CONFIG) core --corner tt
+
+# Controller through the stock OpenROAD flow
+flow:
+	SIGNOFF_DIR=build/flow scripts/flow.sh
 
 # Unit tests, then the whole sign-off
 test: unit signoff
