@@ -1,0 +1,7 @@
+// Netlist cut short
+
+module buffer_path (a, y);
+  input a;
+  output y;
+
+  sg13g2_buf_1 drive (.A(a), .X(

@@ -1,0 +1,3 @@
+# No clock, so no path is timed
+
+set_load 0.5 [get_ports y]
