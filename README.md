@@ -133,7 +133,8 @@ on the fuse outputs, and after a power cycle the controller drives the code read
 
 You need the tools that this machine provides: `signoff` (the project's sign-off command), ngspice
 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module, Magic and Netgen
-(used by `signoff` for LVS and extraction), Icarus Verilog, Python 3, awk and make. Only a last
+(used by `signoff` for LVS and extraction), Icarus Verilog, Yosys, OpenROAD and OpenSTA (`sta`)
+with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3, awk and make. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is
 on the pending list.
 
@@ -151,14 +152,28 @@ take longer than CI and are written to `doc/`: `make crossings` runs each block'
 at the crossings of the ranges, and `make mismatch` runs the TC bench on 100 mismatch seeds.
 `make plot` redraws the layout picture.
 
+`make flow` takes the trim controller through the kit's stock OpenROAD-flow-scripts flow for
+ihp-sg13g2 into `build/flow`, from `flow/config.mk` and `flow/constraint.sdc`, and prints the
+violations left after detailed routing and the worse of setup and hold slack at the slow and fast
+corners. The flow repairs both corners at once. Each corner is then timed on its own with the kit's
+Liberty, the routed SPEF and a 5% derate. The clock is constrained at 20 ns, although the tester
+runs it near 1 MHz. On this tree the run took about 40 s and printed these figures.
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 |
+| slack_slow_ns | 0.291 |
+| slack_fast_ns | 0.123 |
+
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level in `heron_trim.spice` |
 | rtl/ | the trim controller and its co-simulation wrapper |
+| flow/ | the controller's flow configuration, constraints, routing tracks and timing scripts |
 | benches/ | ngspice testbenches, one a row group, the command benches and the crossing corners |
-| scripts/ | the trim array netlist generator and layout script, the rule check, the measurements and the records |
+| scripts/ | the trim array netlist generator and layout script, the rule check, the measurements, the records and the flow script |
 | signoff/ | both configurations, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | the design review, the design failures, the crossings and mismatch records, the layout picture |
