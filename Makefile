@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 TRIM_NT := 58
 TRIM_NB := 465
 
-.PHONY: all rtl netlists layout plot plots trim core ctrl_bench ctrl_reset test unit signoff crossings mismatch clean
+.PHONY: all rtl netlists layout plot plots trim core ctrl_bench ctrl_reset flow test unit signoff crossings mismatch clean
 
 all: rtl netlists layout
 
@@ -48,6 +48,10 @@ core: all
 # Controller bench and reset test in Icarus
 ctrl_bench ctrl_reset:
 	SIGNOFF_DIR=build/ctrl bash benches/ctrl.sh $@
+
+# Controller through the stock OpenROAD flow
+flow:
+	SIGNOFF_DIR=build/flow scripts/flow.sh
 
 # Unit tests, then the whole sign-off
 test: unit signoff
