@@ -34,8 +34,10 @@ plot: build/gds/trim_array.gds
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/trim_array.gds doc/trim_array_layout.png
 
 # Datasheet plots from the last sign-off run
+PLOT_DIR ?= doc/plots
+
 plots:
-	python3 scripts/plot_datasheet.py --runs build/signoff/heron_trim/spec doc/plots
+	python3 scripts/plot_datasheet.py --runs build/signoff/heron_trim/spec $(PLOT_DIR)
 
 # Whole macro trimmed at typical
 trim: all

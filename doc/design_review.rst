@@ -54,8 +54,11 @@ Faults in the first plan
    * - The trim follows 1/Rbelow, so a straight-line model of VREF against code uses half of the
        1 mV agreement limit.
      - medium
-     - The real-number model must carry the 1/x law.
-     - Not built yet (row model_agreement, listed).
+     - The real-number model carries the 1/x law, VREF = VB RTOT / (RB + 31 - code), with both
+       parameters fitted from the code sweep.
+     - ``model`` at tt (row model_agreement), which also prints the straight-line error of the
+       same sweep, and the unit tests of the fit on a known 1/x table in both code orders. The
+       planted fault trim_bit0_inverted leaves the 1/x law and fails the row.
    * - With 5 uA legs the core alone gives about 46 uVrms, above the 40 uVrms stretch row.
      - medium
      - Legs of 10 uA and a buffer input gm of 20 uS or more.
@@ -95,8 +98,8 @@ Cases from a second reading
      - high
      - ``trim_ctrl`` has a ``stored`` input for the fuse readback, and its code follows it after
        reset and whenever no search result is held.
-     - The controller's self-checking bench is not built yet. The case is listed in
-       ``signoff/pending`` with that bench.
+     - ``ctrl_bench`` searches, programs the found code into ``stored``, resets, and checks that
+       the code follows ``stored`` (rows controller_bench, controller_cases).
 
 Review of the first whole macro
 -------------------------------
@@ -166,8 +169,11 @@ and every other block as schematic, unless the line says otherwise.
      - ``noise`` at tt, which prints each block's share (row noise_stretch, stretch).
    * - The controller samples start without a synchroniser.
      - medium
-     - Belongs to the controller's work, which is not built yet.
-     - The controller's bench, listed in ``signoff/pending``.
+     - ``start`` passes two flops before its edge is taken, as ``cmp`` does. The stages reset
+       high, so a start held high through reset launches no search over the programmed code.
+     - ``ctrl_bench`` moves the start rise from 3 ns before to 3 ns after a clock edge in 0.5 ns
+       steps and holds start high through a reset (row controller_bench). A zero-delay RTL run
+       shows the synchroniser's latency and sequence, not metastability itself.
 
 The base current through the divider above the tap now changes by about 65 nA from -40 to 125 C at
 tt, which with about 33 kOhm gives 2.1 mV of drift against the 1 mV that the first review set. It

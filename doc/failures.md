@@ -127,3 +127,20 @@ pairs, and the error amplifier 20 kOhm of degeneration with 5 pF, which gives 43
 in CI, extracted trim array). About two thirds of the rest is the core's, mostly R2's thermal noise,
 so the buffer alone cannot reach 40 uVrms. A filter ahead of the buffer with a start-up bypass was
 not built. The row stays in signoff/pending with its best figure.
+
+## Model missed the core's temperature curve
+The first fit took Q1's VBE in the textbook form alone. It gave VG0 = 0.98 V and missed VREF over
+temperature at code 16 by 2.3 mV at both ends (model bench at tt, extracted array). The kit's
+npn13G2 card scales NF by 1 + TNF (T - T0) while IS(T) keeps the nominal NF, so the whole core
+voltage carries that factor. With it in the model the error over temperature fell to 0.94 mV. The
+code sweep, which row model_agreement judges, was within 0.012 mV in both forms.
+
+## Model read zero at time zero in Icarus
+The first model computed in `always @*` blocks. Its inputs were set by declaration, so the blocks
+never woke and VREF read 0 V until an input moved. The model now uses continuous assignments.
+
+## Search launched by a start held through reset
+With the new start synchroniser reset low, a start held high through reset looked like a rising
+edge once reset ended. The search then ran over the programmed code and changed the fuse pins
+during the read-back step. The synchroniser now resets high, and ctrl_bench holds start high
+through a reset and fails if any output moves.
