@@ -10,7 +10,7 @@ Vddd vddd 0 {vddd}
 .control
 * Step the code from 16 to 0, up to 31 and back to 0, 40 us apart
 alter @vcode[pwl] = [ 0 16 20u 16 20.01u 0 60u 0 60.01u 31 100u 31 100.01u 0 ]
-tran 10n 140u 0 20n
+tran 20n 140u 0 50n
 
 * Stop when the transient did not reach its end
 let time_end = time[length(time) - 1]
