@@ -15,26 +15,26 @@ XQ8 C B E VSS npn13G2 Nx=1 selft=0
 
 * Eight emitter-resistor units in series
 .subckt remit_oct A B VSS
-XR1 A n1 VSS rppd w=2u l=1.5u b=0
-XR2 n1 n2 VSS rppd w=2u l=1.5u b=0
-XR3 n2 n3 VSS rppd w=2u l=1.5u b=0
-XR4 n3 n4 VSS rppd w=2u l=1.5u b=0
-XR5 n4 n5 VSS rppd w=2u l=1.5u b=0
-XR6 n5 n6 VSS rppd w=2u l=1.5u b=0
-XR7 n6 n7 VSS rppd w=2u l=1.5u b=0
-XR8 n7 B VSS rppd w=2u l=1.5u b=0
+XR1 A n1 VSS rppd w=4u l=1.5u b=0 $ twice the width of the first cut, so R1 and R2 halve for twice the leg current
+XR2 n1 n2 VSS rppd w=4u l=1.5u b=0
+XR3 n2 n3 VSS rppd w=4u l=1.5u b=0
+XR4 n3 n4 VSS rppd w=4u l=1.5u b=0
+XR5 n4 n5 VSS rppd w=4u l=1.5u b=0
+XR6 n5 n6 VSS rppd w=4u l=1.5u b=0
+XR7 n6 n7 VSS rppd w=4u l=1.5u b=0
+XR8 n7 B VSS rppd w=4u l=1.5u b=0
 .ends remit_oct
 
-* Collector load, eight 10 kOhm units
+* Collector load, eight 5 kOhm units
 .subckt rload A B VSS
-XR1 A n1 VSS rppd w=2u l=77u b=0
-XR2 n1 n2 VSS rppd w=2u l=77u b=0
-XR3 n2 n3 VSS rppd w=2u l=77u b=0
-XR4 n3 n4 VSS rppd w=2u l=77u b=0
-XR5 n4 n5 VSS rppd w=2u l=77u b=0
-XR6 n5 n6 VSS rppd w=2u l=77u b=0
-XR7 n6 n7 VSS rppd w=2u l=77u b=0
-XR8 n7 B VSS rppd w=2u l=77u b=0
+XR1 A n1 VSS rppd w=4u l=77u b=0 $ twice the width, so the drop stays near 0.8 V at twice the current
+XR2 n1 n2 VSS rppd w=4u l=77u b=0
+XR3 n2 n3 VSS rppd w=4u l=77u b=0
+XR4 n3 n4 VSS rppd w=4u l=77u b=0
+XR5 n4 n5 VSS rppd w=4u l=77u b=0
+XR6 n5 n6 VSS rppd w=4u l=77u b=0
+XR7 n6 n7 VSS rppd w=4u l=77u b=0
+XR8 n7 B VSS rppd w=4u l=77u b=0
 .ends rload
 
 * VCAS is added so that the start-up can kick the cascode bias.
@@ -85,12 +85,16 @@ XQ2_F4 Q2C VB E2 VSS npn_oct
 XQ2_F5 Q2C VB E2 VSS npn_oct
 XQ2_F6 Q2C VB E2 VSS npn_oct
 
-* R2, 24 units (5.5 kOhm, 9.8 uA per leg)
+* R2, 24 units (2.75 kOhm, 19.6 uA per leg)
+* The legs run at twice the first cut's current because R2's thermal noise led the output noise.
 XR2A E2 R2A VSS remit_oct
 XR2B R2A R2B VSS remit_oct
 XR2C R2B E VSS remit_oct
 
-* R1, 88 units; 88/24 puts the turning point of VREF near 30 C at tt
+* R1, 83 units
+* VBE rises by VT ln 2 at twice the current, so its slope is 0.06 mV/K less negative, and the
+* doubled base current rises faster with temperature through the divider. Five units fewer than
+* the first cut's 88 take both off the PTAT slope.
 XR1A E R1A VSS remit_oct
 XR1B R1A R1B VSS remit_oct
 XR1C R1B R1C VSS remit_oct
@@ -101,7 +105,9 @@ XR1G R1F R1G VSS remit_oct
 XR1H R1G R1H VSS remit_oct
 XR1I R1H R1I VSS remit_oct
 XR1J R1I R1J VSS remit_oct
-XR1K R1J VSS VSS remit_oct
+XR1K1 R1J R1K1 VSS rppd w=4u l=1.5u b=0
+XR1K2 R1K1 R1K2 VSS rppd w=4u l=1.5u b=0
+XR1K3 R1K2 VSS VSS rppd w=4u l=1.5u b=0
 
 * Lead capacitor across the upper divider
 * The 288 emitter cells put about 0.9 pF on VB, which with the divider's 29 kOhm at the tap left
@@ -109,10 +115,10 @@ XR1K R1J VSS VSS remit_oct
 XCFF VCORE VB cap_cmim w=51u l=51u $ about 4 pF
 
 * Collector cascodes, VCE near 0.8 V
-XMC1 C1 VCAS Q1C VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.7u pd=10.7u $ half of XMC2, so Q1C sits one delta-VBE lower and Q1 and Q2 see the same VCE
-XMC2 C2 VCAS Q2C VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ weak inversion at 10 uA, about 0.7 V of VGS
+XMC1 C1 VCAS Q1C VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ half of XMC2, so Q1C sits one delta-VBE lower and Q1 and Q2 see the same VCE
+XMC2 C2 VCAS Q2C VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.2u pd=21.6u $ weak inversion at 20 uA, about 0.7 V of VGS, widened with the leg current to keep 1 uA/um
 
-* Collector loads, 80 kOhm for EA input headroom at 2.7 V and -40 C
+* Collector loads, 40 kOhm for EA input headroom at 2.7 V and -40 C
 XRL1 VDD C1 VSS rload
 XRL2 VDD C2 VSS rload
 
