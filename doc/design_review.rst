@@ -61,7 +61,8 @@ Faults in the first plan
        planted fault trim_bit0_inverted leaves the 1/x law and fails the row.
    * - With 5 uA legs the core alone gives about 46 uVrms, above the 40 uVrms stretch row.
      - medium
-     - Legs of 10 uA and a buffer input gm of 20 uS or more.
+     - Legs of 10 uA and a buffer input gm of 20 uS or more. The legs now run at 19.6 uA with R2
+       at 2.75 kOhm (see the noise case of the second review).
      - ``noise`` at typical (row noise_stretch).
    * - The base current flows through the divider's Thevenin resistance at the tap and drifts with
        temperature, which the TC budget left out.
@@ -133,7 +134,7 @@ and every other block as schematic, unless the line says otherwise.
        area mismatch leaves a PTAT error that the gain trim turns into TC.
      - high
      - Q1 is 32 units and Q2 256 in a 6 x 6 grid of octets with Q1 on the diagonals, which halves
-       the PTAT error. R1/R2 is 88/24. A 4 pF capacitor across the upper divider restores the
+       the PTAT error. R1/R2 is 83/24. A 4 pF capacitor across the upper divider restores the
        core-loop margin that the larger emitter area took. Over 100 seeds at tt the TC has a mean
        of 14.0 ppm/C, a sigma of 7.9 ppm/C and a worst of 43.0 ppm/C, so the mean plus three sigma
        is 37.8 ppm/C (``make mismatch``, extracted trim array).
@@ -164,8 +165,10 @@ and every other block as schematic, unless the line says otherwise.
      - medium
      - The buffer's mirror is 48u/8u and its input pairs four 40u/2u devices. The error
        amplifier's degeneration is 20 kOhm with a 5 pF Miller capacitor. No filter ahead of the
-       buffer is used. The core is now about two thirds of the noise power, through R2's thermal
-       noise.
+       buffer is used. That gave 43.5 uVrms, with the core at two thirds of the power through
+       R2's thermal noise. The core's legs then went from 9.8 to 19.6 uA with R1, R2 and the
+       collector loads halved, which halves the core's noise power for about 20 uA more supply
+       current.
      - ``noise`` at tt, which prints each block's share (row noise_stretch, stretch).
    * - The controller samples start without a synchroniser.
      - medium

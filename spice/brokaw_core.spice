@@ -15,7 +15,7 @@ XQ8 C B E VSS npn13G2 Nx=1 selft=0
 
 * Eight emitter-resistor units in series
 .subckt remit_oct A B VSS
-XR1 A n1 VSS rppd w=4u l=1.5u b=0 $ twice the width of the first cut, so R1 and R2 halve for twice the leg current
+XR1 A n1 VSS rppd w=4u l=1.5u b=0 $ 4 um wide, so R2's 24 units give 2.75 kOhm for 19.6 uA legs
 XR2 n1 n2 VSS rppd w=4u l=1.5u b=0
 XR3 n2 n3 VSS rppd w=4u l=1.5u b=0
 XR4 n3 n4 VSS rppd w=4u l=1.5u b=0
@@ -27,7 +27,7 @@ XR8 n7 B VSS rppd w=4u l=1.5u b=0
 
 * Collector load, eight 5 kOhm units
 .subckt rload A B VSS
-XR1 A n1 VSS rppd w=4u l=77u b=0 $ twice the width, so the drop stays near 0.8 V at twice the current
+XR1 A n1 VSS rppd w=4u l=77u b=0 $ 4 um wide, so 40 kOhm drops about 0.8 V at 19.6 uA
 XR2 n1 n2 VSS rppd w=4u l=77u b=0
 XR3 n2 n3 VSS rppd w=4u l=77u b=0
 XR4 n3 n4 VSS rppd w=4u l=77u b=0
@@ -86,15 +86,14 @@ XQ2_F5 Q2C VB E2 VSS npn_oct
 XQ2_F6 Q2C VB E2 VSS npn_oct
 
 * R2, 24 units (2.75 kOhm, 19.6 uA per leg)
-* The legs run at twice the first cut's current because R2's thermal noise led the output noise.
+* Legs of about 20 uA, because R2's thermal noise leads the output noise and falls with R2.
 XR2A E2 R2A VSS remit_oct
 XR2B R2A R2B VSS remit_oct
 XR2C R2B E VSS remit_oct
 
 * R1, 83 units
-* VBE rises by VT ln 2 at twice the current, so its slope is 0.06 mV/K less negative, and the
-* doubled base current rises faster with temperature through the divider. Five units fewer than
-* the first cut's 88 take both off the PTAT slope.
+* The base current through the trim divider rises with temperature and adds to the PTAT slope,
+* so 83/24 sits below the plain zero-TC ratio. It keeps the TC under 30 ppm/C at ss_cold and ff_hot.
 XR1A E R1A VSS remit_oct
 XR1B R1A R1B VSS remit_oct
 XR1C R1B R1C VSS remit_oct

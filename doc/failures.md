@@ -125,8 +125,12 @@ of the buffer's NMOS mirror. A trial copy of the buffer with a 24u/4u mirror and
 gave 51.4 uVrms at the same phase margin. The buffer now has a 48u/8u mirror and four 40u/2u input
 pairs, and the error amplifier 20 kOhm of degeneration with 5 pF, which gives 43.5 uVrms (signoff run
 in CI, extracted trim array). About two thirds of the rest is the core's, mostly R2's thermal noise,
-so the buffer alone cannot reach 40 uVrms. A filter ahead of the buffer with a start-up bypass was
-not built. The row stays in signoff/pending with its best figure.
+so the buffer alone cannot reach 40 uVrms. The core's legs now run at 19.6 uA instead of 9.8 uA,
+with R2, R1 and the collector loads halved (rppd units 4 um wide) and the cascodes widened. That
+halves the core's noise power and gave 34.4 uVrms at tt (`signoff sim` of the noise bench). Supply
+current rose from 94.7 to 114.6 uA, inside the 120 uA row. At the doubled current the base current
+through the trim divider rises faster with temperature, and R1 of 84 units left the TC at
+41.5 ppm/C at ss_cold. R1 of 83 units brought it back to 26.9 ppm/C.
 
 ## Model missed the core's temperature curve
 The first fit took Q1's VBE in the textbook form alone. It gave VG0 = 0.98 V and missed VREF over
