@@ -3,14 +3,14 @@
 `timescale 1ns/1ps
 
 module model_tb #(
-    parameter real VG0    = 1.0535,
-    parameter real VBE0   = 0.63456,
-    parameter real ETA    = 1.4118,
-    parameter real VPTAT0 = 0.41023,
+    parameter real VG0    = 1.0532,
+    parameter real VBE0   = 0.65286,
+    parameter real ETA    = 1.4197,
+    parameter real VPTAT0 = 0.38958,
     parameter real TNF    = 1.5e-4,
-    parameter real RTOT   = 547.82,
-    parameter real RB     = 462.14,
-    parameter real KVDD   = -3.92e-5,
+    parameter real RTOT   = 544.56,
+    parameter real RB     = 459.92,
+    parameter real KVDD   = -4.91e-5,
     parameter real VDD0   = 3.3,
     parameter real TEMP   = 27.0,
     parameter int  CODE   = 16

@@ -5,18 +5,18 @@
 // Defaults are the model bench's fit at tt, which overrides them with its own.
 module heron_trim_model #(
     // Core terms at T0 and NF's temperature coefficient
-    parameter real VG0    = 1.0535,
-    parameter real VBE0   = 0.63456,
-    parameter real ETA    = 1.4118,
-    parameter real VPTAT0 = 0.41023,
+    parameter real VG0    = 1.0532,
+    parameter real VBE0   = 0.65286,
+    parameter real ETA    = 1.4197,
+    parameter real VPTAT0 = 0.38958,
     parameter real TNF    = 1.5e-4,
 
     // Divider in string units, RTOT in all and RB + 31 - code below the tap
-    parameter real RTOT   = 547.82,
-    parameter real RB     = 462.14,
+    parameter real RTOT   = 544.56,
+    parameter real RB     = 459.92,
 
     // Supply term about VDD0
-    parameter real KVDD   = -3.92e-5,
+    parameter real KVDD   = -4.91e-5,
     parameter real VDD0   = 3.3
 ) (
     input  real        temp_c,
