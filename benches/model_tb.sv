@@ -2,17 +2,18 @@
 
 `timescale 1ns/1ps
 
+// The model bench sets every parameter with -P. The zero defaults make a missed one show.
 module model_tb #(
-    parameter real VG0    = 1.0532,
-    parameter real VBE0   = 0.65286,
-    parameter real ETA    = 1.4197,
-    parameter real VPTAT0 = 0.38958,
-    parameter real TNF    = 1.5e-4,
-    parameter real RTOT   = 544.56,
-    parameter real RB     = 459.92,
-    parameter real KVDD   = -4.91e-5,
-    parameter real VDD0   = 3.3,
-    parameter real TEMP   = 27.0,
+    parameter real VG0    = 0.0,
+    parameter real VBE0   = 0.0,
+    parameter real ETA    = 0.0,
+    parameter real VPTAT0 = 0.0,
+    parameter real TNF    = 0.0,
+    parameter real RTOT   = 0.0,
+    parameter real RB     = 0.0,
+    parameter real KVDD   = 0.0,
+    parameter real VDD0   = 0.0,
+    parameter real TEMP   = 0.0,
     parameter int  CODE   = 16
 );
 
