@@ -37,8 +37,9 @@ Faults in the first plan
    * - The zero-TC base voltage ignores the temperature scaling of NF, so it is about 1.04 V and not
        1.09 V. A gain sized for 1.09 V misses the span or the TC.
      - high
-     - R1/R2 is 80/24 units and the divider gain is 1.156 at code 16. The core bench (``make
-       core``, schematic, tt) gives VB of 1.038 V at its turning point near 5 C.
+     - R1/R2 is 83/24 units and the divider gain is 1.156 at code 16. The crossings record gives
+       VB of 1.028 to 1.044 V at its turning point over the eight crossing corners
+       (``doc/crossings.md``, ``core`` bench, schematic).
      - ``core`` (temperature sweep of VB), then ``dac`` and ``tc`` at every corner.
    * - An AC or noise deck whose operating point lands in a dead state reads a large rejection and
        passes.
@@ -156,8 +157,8 @@ and every other block as schematic, unless the line says otherwise.
      - The second VBE of the bias stack is replaced by three units of the bias leg's emitter
        resistor carrying half its current, so the step tracks the bias leg. VCAS stays at 2.24 to
        2.32 V over the corners and VDD - VCAS is 0.455 V at ss_cold (schematic core run). The
-       tightest case moved to 125 C at 2.7 V, where VDD - VCAS is 0.32 V (ss) and 0.39 V (ff) and
-       the source keeps only 29 mV and 54 mV above VDSAT (``doc/crossings.md``). Every row still
+       tightest case moved to 125 C at 2.7 V, where VDD - VCAS is 0.33 V (ss) and 0.40 V (ff) and
+       the source keeps only 41 mV and 67 mV above VDSAT (``doc/crossings.md``). Every row still
        holds there.
      - ``core`` prints ``vcas_headroom_v``, the source's VDS - VDSAT, the amplifier input pair's
        VDS - VDSAT and the operating VCE of Q1 and Q3. ``startup`` gives vce_max at every corner.
