@@ -137,8 +137,8 @@ and every other block as schematic, unless the line says otherwise.
      - Q1 is 32 units and Q2 256 in a 6 x 6 grid of octets with Q1 on the diagonals, which halves
        the PTAT error. R1/R2 is 83/24. A 4 pF capacitor across the upper divider restores the
        core-loop margin that the larger emitter area took. Over 100 seeds at tt the TC has a mean
-       of 14.0 ppm/C, a sigma of 7.9 ppm/C and a worst of 43.0 ppm/C, so the mean plus three sigma
-       is 37.8 ppm/C (``make mismatch``, extracted trim array).
+       of 14.4 ppm/C, a sigma of 7.6 ppm/C and a worst of 39.6 ppm/C, so the mean plus three sigma
+       is 37.3 ppm/C (``make mismatch`` on 960f4ae, extracted trim array).
      - Row tc_mismatch (``tc.tc_ppm`` on 10 seeds at tt, 60 ppm/C or less), and ``make mismatch``
        for mean, sigma and worst over 100 seeds in ``doc/mismatch.md``.
    * - The code sweep cannot solve code 0 at ss, -40 C, 3.6 V, yet the deck writes its table with
