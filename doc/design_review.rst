@@ -179,7 +179,8 @@ and every other block as schematic, unless the line says otherwise.
        steps and holds start high through a reset (row controller_bench). A zero-delay RTL run
        shows the synchroniser's latency and sequence, not metastability itself.
 
-The base current through the divider above the tap now changes by about 65 nA from -40 to 125 C at
-tt, which with about 33 kOhm gives 2.1 mV of drift against the 1 mV that the first review set. It
-is inside every TC figure above, and a copy of the base current fed into the tap would remove it.
+The base current through the divider above the tap now changes by about 115 nA from -40 to 125 C
+at tt (31 to 146 nA, ``tc`` in the CI run of def8e61), which with about 33 kOhm gives 3.8 mV of
+drift against the 1 mV that the first review set. R1/R2 of 83/24 takes its slope into account, and
+it is inside every TC figure above. A copy of the base current fed into the tap would remove it.
 

@@ -38,7 +38,78 @@ macro simulates that array as extracted from its layout.
  drives TRIM4..0 and leaves the code on its fuse pins
 ```
 
-RESULTS
+## Results
+
+Every figure below comes from one run of `.ci/run` in a clean clone of revision def8e61, which ran
+`signoff run` on both configurations. Both ended in `SIGNOFF PASS`, every row was met, and the
+run took 8 min 16 s on 8 cores. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C) and
+ff_hot (3.6 V, 125 C). In the source column, "macro" means the whole macro with the trim array
+extracted from its drawn layout (capacitance only) and the core, error amplifier, start-up, level
+shifter and buffer as schematics with estimated wire loads. "RTL on the model" is the controller
+in Icarus around the real-number model, and "routed controller" is its netlist after the kit's
+stock OpenROAD flow.
+
+| Row | Figure | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| function_tt | VREF after the controller's search, whole macro | 1.197 to 1.203 V | macro | 1.20037 |  |  |
+| function_corners | VREF after the search at each corner | 1.197 to 1.203 V | macro | 1.20037 | 1.20076 | 1.20057 |
+| trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | macro | 1.20037 | 1.19872 | 1.19997 |
+| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | macro | 1.19897 to 1.20046 |  |  |
+| trim_step | mean trim step | 2.0 to 3.0 mV | macro | 2.514 |  |  |
+| trim_span | span margin around 1.200 V | 0 mV or more | macro | 34.26 | 38.31 | 24.08 |
+| dnl | largest DNL | 0.5 LSB or less | macro | 0.0635 | 0.0637 | 0.0634 |
+| monotonic | smallest step | 0 mV or more | macro | 2.364 | 2.368 | 2.348 |
+| tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | macro | 9.46 | 26.93 | 27.83 |
+| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 7.10 to 25.50 |  |  |
+| psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | macro | 70.45 | 64.06 | 81.26 |
+| settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | macro | 14.76 | 22.99 | 11.40 |
+| overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | macro | 0.00142 | 0.00482 | 1.19 |
+| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 1.54 | 0.39 | 1.85 |
+| startup_off | start-up injection once settled | 100 nA or less | macro | 4.3e-23 | 6.2e-32 | 1.6e-15 |
+| startup_recover | recovery from forced wrong states, worst | 50 us or less | macro | 8.64 | 16.06 | 4.63 |
+| vce_max | highest npn13G2 VCE during the ramp | 1.4 V or less | macro | 0.878 | 0.894 | 0.818 |
+| startup_slow | settling after the end of a 1 ms ramp | 50 us or less | macro | 0 | 0 | 0 |
+| buffer_pm | buffer phase margin, 100 pF | 55 deg or more | macro | 82.06 | 82.50 | 81.38 |
+| core_pm | core loop phase margin | 55 deg or more | macro | 97.38 | 107.60 | 82.67 |
+| supply_current | supply current, VDD and VDDD | 120 uA or less | macro | 113.82 |  |  |
+| model_agreement | largest model error over the 32 codes | 1 mV or less | model against macro | 0.0203 |  |  |
+| controller_bench | failed checks of the controller testbench | 0 | RTL on the model | 0 |  |  |
+| controller_cases | final codes searched and checked | 32 or more | RTL on the model | 32 |  |  |
+| controller_reset | outputs unknown after reset | 0 | RTL in Icarus | 0 |  |  |
+| flow_routed | violations after detailed routing | 0 | routed controller | 0 |  |  |
+| flow_slack_slow | worst slack, slow corner, 5% derate | 0 ns or more | routed controller | 0.290 |  |  |
+| flow_slack_fast | worst slack, fast corner, 5% derate | 0 ns or more | routed controller | 0.123 |  |  |
+| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | macro | 0 |  |  |
+| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | macro | 0 |  |  |
+| tc_stretch | box TC (stretch) | 30 ppm/C or less | macro | 9.46 | 26.93 | 27.83 |
+| noise_stretch | output noise, 10 Hz to 100 kHz (stretch) | 40 uVrms or less | macro | 34.37 |  |  |
+
+The drawn array alone is judged by `signoff run signoff/trim_array.toml` on its extracted netlist,
+which also runs the kit's DRC (no violation) and LVS (678 devices and 14 ports match).
+
+| Row | Figure | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| array_dnl | largest DNL of the tap voltage over the 32 codes | 0.5 LSB or less | extracted array | 0.0043 | 0.0022 | 0.0020 |
+| own_lub | N+ area outside NWell beyond 20 um of a substrate tie | 0 | drawn array | 0 |  |  |
+| own_wide_spacing | wide-metal spacing faults | 0 | drawn array | 0 |  |  |
+
+Rows overshoot_fast_ramp, overshoot_slow_ramp, tc_mismatch, psrr_wrong_state, psrr_nodeset, own_lub
+and own_wide_spacing are the project's own. The ss_cold and ff_hot entries of trimmed_27c and tc are
+taken at 27 C with that corner's process and supply. A startup_slow of 0 us means that VREF was
+already within 1.2 mV of its final value when the 1 ms ramp ended. Supply current includes the trim
+pins' VDDD current. The noise is an estimate from .noise. The same model run gives 0.82 mV as the
+largest distance of the transistors' VREF by code from a straight line, so the model's 1/x law is
+what keeps its error at 0.02 mV.
+
+Four planted faults are caught, each by its row: crossed level-shifter outputs of bits 3 and 2
+(monotonic), swapped true and complement outputs of bit 0 (model_agreement, 2.88 mV), a fuse
+register that takes the trial code before its last clear (controller_bench, 24 failures), and two
+tap wires swapped in the layout script (LVS of the array). `signoff/pending` is empty.
+
+The crossings of the ranges are recorded in `doc/crossings.md` (every row met at all eight
+crossings), and the TC and untrimmed VREF over 100 mismatch seeds in `doc/mismatch.md` (TC mean
+14.4 ppm/C, sigma 7.6 ppm/C, worst 39.6 ppm/C). Both were run on revision 960f4ae, whose circuits
+are those of def8e61.
 
 ## Layout
 

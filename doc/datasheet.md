@@ -83,21 +83,58 @@ none is.
 
 ## Electrical characteristics
 
-Every figure below is from the CI run of `signoff run signoff/heron_trim.toml` and
-`signoff run signoff/trim_array.toml` (`.ci/run` in a clean clone, named under
-[Where the figures come from](#where-the-figures-come-from)). The corners are tt (3.3 V, 27 C),
-ss_cold (slow process, 2.7 V, -40 C) and ff_hot (fast process, 3.6 V, 125 C). The worst corner is
-given. In the source column, "macro" means the core, error amplifier, start-up, level shifter and
-buffer as schematics with estimated wire loads, with the trim array extracted from its layout.
+Every figure below is from one CI run, described under
+[Where the figures come from](#where-the-figures-come-from). The corners are tt (3.3 V, 27 C),
+ss_cold (slow process, 2.7 V, -40 C) and ff_hot (fast process, 3.6 V, 125 C). Rows that the
+specification sets at one corner have one entry, and rows over mismatch give the least and the
+greatest of their seeds. In the source column, "macro" means the core, error amplifier, start-up,
+level shifter and buffer as schematics with estimated wire loads, with the trim array extracted
+from its layout. "RTL on the model" is the controller in Icarus around the real-number model, and
+"routed controller" is its netlist after the stock OpenROAD flow, timed with the kit's slow and
+fast Liberty.
 
-| Row | Parameter | Figure | Limit | Worst corner | Source |
-|---|---|---|---|---|---|
-FIGURES_TABLE
+| Row | Figure | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| function_tt | VREF after the controller's search, whole macro | 1.197 to 1.203 V | macro | 1.20037 |  |  |
+| function_corners | VREF after the search at each corner | 1.197 to 1.203 V | macro | 1.20037 | 1.20076 | 1.20057 |
+| trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | macro | 1.20037 | 1.19872 | 1.19997 |
+| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | macro | 1.19897 to 1.20046 |  |  |
+| trim_step | mean trim step | 2.0 to 3.0 mV | macro | 2.514 |  |  |
+| trim_span | span margin around 1.200 V | 0 mV or more | macro | 34.26 | 38.31 | 24.08 |
+| dnl | largest DNL | 0.5 LSB or less | macro | 0.0635 | 0.0637 | 0.0634 |
+| monotonic | smallest step | 0 mV or more | macro | 2.364 | 2.368 | 2.348 |
+| tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | macro | 9.46 | 26.93 | 27.83 |
+| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 7.10 to 25.50 |  |  |
+| psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | macro | 70.45 | 64.06 | 81.26 |
+| settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | macro | 14.76 | 22.99 | 11.40 |
+| overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | macro | 0.00142 | 0.00482 | 1.19 |
+| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 1.54 | 0.39 | 1.85 |
+| startup_off | start-up injection once settled | 100 nA or less | macro | 4.3e-23 | 6.2e-32 | 1.6e-15 |
+| startup_recover | recovery from forced wrong states, worst | 50 us or less | macro | 8.64 | 16.06 | 4.63 |
+| vce_max | highest npn13G2 VCE during the ramp | 1.4 V or less | macro | 0.878 | 0.894 | 0.818 |
+| startup_slow | settling after the end of a 1 ms ramp | 50 us or less | macro | 0 | 0 | 0 |
+| buffer_pm | buffer phase margin, 100 pF | 55 deg or more | macro | 82.06 | 82.50 | 81.38 |
+| core_pm | core loop phase margin | 55 deg or more | macro | 97.38 | 107.60 | 82.67 |
+| supply_current | supply current, VDD and VDDD | 120 uA or less | macro | 113.82 |  |  |
+| model_agreement | largest model error over the 32 codes | 1 mV or less | model against macro | 0.0203 |  |  |
+| controller_bench | failed checks of the controller testbench | 0 | RTL on the model | 0 |  |  |
+| controller_cases | final codes searched and checked | 32 or more | RTL on the model | 32 |  |  |
+| controller_reset | outputs unknown after reset | 0 | RTL in Icarus | 0 |  |  |
+| flow_routed | violations after detailed routing | 0 | routed controller | 0 |  |  |
+| flow_slack_slow | worst slack, slow corner, 5% derate | 0 ns or more | routed controller | 0.290 |  |  |
+| flow_slack_fast | worst slack, fast corner, 5% derate | 0 ns or more | routed controller | 0.123 |  |  |
+| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | macro | 0 |  |  |
+| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | macro | 0 |  |  |
+| tc_stretch | box TC (stretch) | 30 ppm/C or less | macro | 9.46 | 26.93 | 27.83 |
+| noise_stretch | output noise, 10 Hz to 100 kHz (stretch) | 40 uVrms or less | macro | 34.37 |  |  |
+| array_dnl | largest DNL of the tap voltage over the 32 codes | 0.5 LSB or less | extracted array | 0.0043 | 0.0022 | 0.0020 |
+| own_lub | N+ area outside NWell beyond 20 um of a substrate tie | 0 | drawn array | 0 |  |  |
+| own_wide_spacing | wide-metal spacing faults | 0 | drawn array | 0 |  |  |
 
 The rows overshoot_fast_ramp, overshoot_slow_ramp, tc_mismatch, psrr_wrong_state and psrr_nodeset
 are the project's own, from its design reviews. The rows of trimmed_27c and tc at ss_cold and
 ff_hot are taken at 27 C with that corner's process and supply. The noise is an estimate from
-.noise and misses the stretch row (see `doc/failures.md`).
+.noise. Supply current includes the trim pins' VDDD current.
 
 ## Typical curves
 
@@ -140,15 +177,24 @@ temperature. Trim at 27 C, because the TC figures above are taken at the code fo
    the first clock edge that sees start high. Each of the five compares then takes WAIT clocks.
    The controller samples cmp through its two-flop synchroniser at the last clock of each
    compare, so VREF must have settled and the comparator must have decided within WAIT - 2
-   clocks. A code step of up to 31 codes settles to within 0.25 mV in CODESTEP_US us (codestep
-   bench, worst corner), so at WAIT = 20 the clock may run up to MAX_CLOCK_MHZ MHz less the
-   comparator's own delay. At 1 MHz the whole search takes 103 us.
+   clocks. A code step of up to 31 codes settles to within 0.25 mV in 7.4 us at ss_cold (table
+   below), so at WAIT = 20 the clock period must be at least (7.4 us + the comparator's delay) / 18,
+   which allows up to about 2.4 MHz. At 1 MHz the whole search takes 103 us.
 5. When done rises, read fuse[4:0]. It equals code, and VREF now sits at the trimmed value.
    Measure VREF and check it against 1.200 V +-3 mV.
 6. Program fuse[4:0] into the fuses.
 7. Read the programmed code back: pulse rst_n low (or cycle the power) with start low. done and
    fuse return to 0 and code follows stored, the fuse readback. Measure VREF again. It must
    equal the value of step 5 within the comparator's resolution.
+
+| Corner | Code 16 to 0 | Code 0 to 31 | Code 31 to 0 |
+|---|---|---|---|
+| tt | 4.00 us | 4.61 us | 4.54 us |
+| ss_cold | 6.29 us | 7.36 us | 7.20 us |
+| ff_hot | 2.38 us | 2.71 us | 2.67 us |
+
+The table gives the time from a code step until VREF stays within 0.25 mV of its final value,
+with 100 pF on VREF (codestep bench, macro).
 
 A start held high through reset launches no new search, because the synchroniser resets high. A
 new search needs start low for at least two clocks and then a rising edge.
@@ -172,8 +218,37 @@ in for process and mismatch in the controller's testbench.
 
 | Parameter | Fit at tt | Unit |
 |---|---|---|
-MODEL_TABLE
+| VG0 | 1.0532 | V |
+| VBE0 | 0.65286 | V |
+| ETA | 1.4197 | |
+| VPTAT0 | 0.38958 | V |
+| TNF | 1.5e-4 (kit) | 1/K |
+| RTOT | 544.56 | string units |
+| RB | 459.92 | string units |
+| KVDD | -4.91e-5 | 1/V |
+| VDD0 | 3.3 | V |
+
+At tt the model meets the transistors within 0.020 mV over the 32 codes (row model_agreement),
+0.64 mV over -40 to 125 C at code 16, and 0.015 mV over VDD from 2.7 to 3.6 V. A straight line
+through the same 32 codes misses them by 0.82 mV, so the 1/x law is needed to stay inside the
+1 mV agreement limit. The fitted RB and RTOT are effective values. They lie about 1% below the drawn
+465 and 554 units. The base current drawn from the tap is one likely cause, which was not checked
+on its own. The
+module's defaults are this fit, and the controller's testbench uses them.
 
 ## Where the figures come from
 
-RUN_PARAGRAPH
+The electrical table, the model fit and the plots come from `.ci/run` in a clean clone of
+revision def8e61, which ran `make test` (the unit tests, then `signoff run` on
+`signoff/trim_array.toml` and `signoff/heron_trim.toml`) and then `make plots` on the same runs.
+Both configurations ended in `SIGNOFF PASS`. The plots above are copies of that run's
+`build/plots`, drawn by `scripts/plot_datasheet.py` from the tables that the tc, model, startup,
+psrr and noise benches leave in `build/signoff/heron_trim/spec`.
+
+The settling time of a code step is not a row and CI does not run its bench. It comes from
+`signoff sim signoff/heron_trim.toml codestep --corner tt`, `--corner ss_cold` and
+`--corner ff_hot` on revision def8e61, with the same netlists (extracted array, other blocks
+schematic).
+
+The crossings of the ranges and the 100-seed mismatch record are in `doc/crossings.md` and
+`doc/mismatch.md`.
