@@ -57,7 +57,7 @@ code 31 because it follows 1/Rbelow.
 | VREF | output | 1.200 V after trim | reference, for a load of 100 pF |
 
 While VDDD is absent, the level shifter holds code 16, so VREF comes up near its untrimmed value
-before the logic supply does. The trim inputs carry no DC current once settled.
+before the logic supply does.
 
 ### Trim controller
 
@@ -171,10 +171,11 @@ temperature. Trim at 27 C, because the TC figures above are taken at the code fo
 1. Apply VDD (2.7 to 3.6 V) first, then VDDD. The macro starts on its own and settles within
    50 us of the VDD ramp.
 2. Hold rst_n low, with start low, and run clk. After reset the controller drives the code from
-   stored. On an unprogrammed part that is code 0, and VREF sits near 1.16 V.
+   stored. On a part whose unprogrammed fuses read 0 that is code 0, and
+   VREF sits near 1.16 V.
 3. Keep cmp driven from the comparator: 1 while VREF is above 1.20125 V.
-4. Raise start and keep it high until done. The first trial code (16) appears three clocks after
-   the first clock edge that sees start high. Each of the five compares then takes WAIT clocks.
+4. Raise start and keep it high until done. The first trial code (16) appears at the second clock
+   edge after the first edge that sees start high. Each of the five compares then takes WAIT clocks.
    The controller samples cmp through its two-flop synchroniser at the last clock of each
    compare, so VREF must have settled and the comparator must have decided within WAIT - 2
    clocks. A code step of up to 31 codes settles to within 0.25 mV in 7.4 us at ss_cold (table
@@ -197,7 +198,7 @@ The table gives the time from a code step until VREF stays within 0.25 mV of its
 with 100 pF on VREF (codestep bench, macro).
 
 A start held high through reset launches no new search, because the synchroniser resets high. A
-new search needs start low for at least two clocks and then a rising edge.
+new search needs start to be seen low at a clock edge and then to rise.
 
 ## Real-number model
 
