@@ -70,6 +70,8 @@ def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     vdd0 = float(os.environ["SIGNOFF_VDD"])
 
+    codes = list(range(measure.CODES))
+
     # Simulate the transistors
     bench.simulate_checked(work, "codes", bench.compose("codes.sp"), ECHO)
     code_vrefs = measure.read_code_table(work / "codes.txt")
@@ -79,7 +81,7 @@ def main():
     vdds, supply_vrefs = model.read_columns(work / "model_supply.txt", 2)
 
     # Fit the model from those runs alone
-    params = model.fit_model(list(range(measure.CODES)), code_vrefs, temps, vbes, temp_vrefs,
+    params = model.fit_model(codes, code_vrefs, temps, vbes, temp_vrefs,
                              REFERENCE_CODE, vdds, supply_vrefs, vdd0)
     for name in ORDER:
         print(f"model: {name} {params[name]:.6g}", flush=True)
@@ -91,7 +93,6 @@ def main():
         for code, (value, model_value) in enumerate(zip(code_vrefs, model_codes)):
             table.write(f"{code} {value:.9f} {model_value:.9f}\n")
 
-    codes = list(range(measure.CODES))
     measure.print_figure("max_err_mv", largest_error_mv(codes, code_vrefs, sweeps["code"], "codes"))
     measure.print_figure("line_err_mv", model.line_error_mv(codes, code_vrefs))
     measure.print_figure("temp_err_mv", largest_error_mv(temps, temp_vrefs, sweeps["temp"], "temperatures"))
