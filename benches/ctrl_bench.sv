@@ -51,6 +51,7 @@ module ctrl_bench;
         .temp_c (temp_c),
         .vdd    (vdd),
         .code   (code),
+        .tccode (5'd16),
         .offset (offset),
         .vref   (vref)
     );
@@ -60,6 +61,7 @@ module ctrl_bench;
         .temp_c (temp_c),
         .vdd    (vdd),
         .code   (probe_code),
+        .tccode (5'd16),
         .offset (0.0),
         .vref   (probe_vref)
     );

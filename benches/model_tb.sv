@@ -27,7 +27,7 @@ module model_tb #(
         .VG0(VG0), .VBE0(VBE0), .ETA(ETA), .VPTAT0(VPTAT0), .TNF(TNF),
         .RTOT(RTOT), .RB(RB), .KVDD(KVDD), .VDD0(VDD0)
     ) model (
-        .temp_c(temp_c), .vdd(vdd), .code(code), .offset(offset), .vref(vref)
+        .temp_c(temp_c), .vdd(vdd), .code(code), .tccode(5'd16), .offset(offset), .vref(vref)
     );
 
     initial begin

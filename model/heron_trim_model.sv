@@ -4,7 +4,7 @@
 
 // Defaults are the model bench's fit at tt, which overrides them with its own.
 module heron_trim_model #(
-    // Core terms at T0 and NF's temperature coefficient
+    // Core terms at T0 and TC code 16, and NF's temperature coefficient
     parameter real VG0    = 1.0532,
     parameter real VBE0   = 0.65286,
     parameter real ETA    = 1.4197,
@@ -15,6 +15,10 @@ module heron_trim_model #(
     parameter real RTOT   = 544.56,
     parameter real RB     = 459.92,
 
+    // Collector-load taps: fixed part of each sense resistance in tap units, and Q2's area over Q1's
+    parameter real TCR0   = 470.0,
+    parameter real NRATIO = 8.0,
+
     // Supply term about VDD0
     parameter real KVDD   = -4.91e-5,
     parameter real VDD0   = 3.3
@@ -22,6 +26,7 @@ module heron_trim_model #(
     input  real        temp_c,
     input  real        vdd,
     input  logic [4:0] code,
+    input  logic [4:0] tccode,
     input  real        offset,
     output real        vref
 );
@@ -32,19 +37,31 @@ module heron_trim_model #(
 
     real t;
     real vt;
+    real p;
+    real p16;
+    real ptat_ratio;
+    real current_ratio;
     real vbe;
     real vptat;
     real nf;
     real vb;
     real gain;
 
+    // Leg current ratio set by the TC taps
+    // The loop forces I1 Ra1 = I2 Ra2, so I1/I2 = p. The PTAT term scales with (1 + p) ln(N p)
+    // and Q1's current with p ln(N p), both taken against code 16.
+    assign p             = (TCR0 + real'(tccode)) / (TCR0 + 31.0 - real'(tccode));
+    assign p16           = (TCR0 + 16.0) / (TCR0 + 15.0);
+    assign ptat_ratio    = ((1.0 + p) * $ln(NRATIO * p)) / ((1.0 + p16) * $ln(NRATIO * p16));
+    assign current_ratio = (p * $ln(NRATIO * p)) / (p16 * $ln(NRATIO * p16));
+
     // Core voltage at the bases
     // VBE falls from VG0 with T and bends by ETA VT ln(T/T0). The kit's card scales NF by
     // (1 + TNF (T - T0)) and leaves IS(T) at the nominal NF, so the whole sum takes that factor.
     assign t     = temp_c + ZERO_C;
     assign vt    = K_OVER_Q * t;
-    assign vbe   = VG0 - (VG0 - VBE0) * t / T0 - ETA * vt * $ln(t / T0);
-    assign vptat = VPTAT0 * t / T0;
+    assign vbe   = VG0 - (VG0 - VBE0) * t / T0 - ETA * vt * $ln(t / T0) + vt * $ln(current_ratio);
+    assign vptat = VPTAT0 * ptat_ratio * t / T0;
     assign nf    = 1.0 + TNF * (t - T0);
     assign vb    = nf * (vbe + vptat);
 
