@@ -4,6 +4,7 @@ CONFIG := signoff/heron_trim.toml
 PYTHON_EXE ?= python3
 TRIM_NT := 58
 TRIM_NB := 465
+TC_NF := 8
 
 .PHONY: all rtl netlists layout plot plots trim core ctrl_bench ctrl_reset flow test unit signoff crossings mismatch clean
 
@@ -17,10 +18,13 @@ build/rtl/trim_ctrl.vvp: rtl/trim_ctrl.sv rtl/trim_ctrl_cosim.sv
 	iverilog -g2012 -s trim_ctrl_cosim -o $@ rtl/trim_ctrl_cosim.sv rtl/trim_ctrl.sv
 
 # Generated trim array netlist
-netlists: spice/trim_array.spice
+netlists: spice/trim_array.spice spice/tc_trim.spice
 
 spice/trim_array.spice: scripts/gen_trim_array.py Makefile
 	python3 scripts/gen_trim_array.py --nt $(TRIM_NT) --nb $(TRIM_NB) -o $@
+
+spice/tc_trim.spice: scripts/gen_tc_trim.py scripts/gen_trim_array.py Makefile
+	python3 scripts/gen_tc_trim.py --nf $(TC_NF) -o $@
 
 # Trim array layout, drawn for the same unit counts
 layout: build/gds/trim_array.gds

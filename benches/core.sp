@@ -22,16 +22,44 @@ echo "ea_pair_margin_v = $&ea_pair_margin_v"
 echo "vce_q1_op_v = $&vce_q1_op_v"
 echo "vce_q3_op_v = $&vce_q3_op_v"
 
+* Cascode-bias margin over the TC codes
+* The code lifts VB and with it VCAS, so XMPCAS has least room at code 31.
+save @n.x1.xref.xcore.xmpcas.nsg13_hv_pmos[vds] @n.x1.xref.xcore.xmpcas.nsg13_hv_pmos[vdss]
+dc vtccode 0 31 1
+let mpcas_tc = @n.x1.xref.xcore.xmpcas.nsg13_hv_pmos[vds] - @n.x1.xref.xcore.xmpcas.nsg13_hv_pmos[vdss]
+if length(mpcas_tc) < 32
+  echo "core: TC code sweep short, $&length(mpcas_tc) of 32 points"
+  quit 1
+end
+let mpcas_margin_tc_v = vecmin(mpcas_tc)
+echo "mpcas_margin_tc_v = $&mpcas_margin_tc_v"
+alter vtccode dc = 16
+
 * Sweep temperature
 save v(x1.xref.vb) v(x1.xref.xcore.e) v(x1.xref.xcore.e2)
 + @q.x1.xref.xcore.xq1_b2.xq1.qnpn13g2[ic] @q.x1.xref.xcore.xq1_b2.xq1.qnpn13g2[ib]
 + @q.x1.xref.xcore.xq2_a1.xq1.qnpn13g2[ic] @q.x1.xref.xcore.xq2_a1.xq1.qnpn13g2[ib]
++ @q.x1.xref.xcore.xq3a.qnpn13g2[ib] @q.x1.xref.xcore.xqxa.qnpn13g2[ib] @n.x1.xref.xcore.xmpm.nsg13_hv_pmos[ids]
 dc temp -40 125 5
 let vb = v(x1.xref.vb)
 let vbe1 = vb - v(x1.xref.xcore.e)
 let vbe2 = vb - v(x1.xref.xcore.e2)
 let beta1 = v(@q.x1.xref.xcore.xq1_b2.xq1.qnpn13g2[ic]) / v(@q.x1.xref.xcore.xq1_b2.xq1.qnpn13g2[ib])
 let beta2 = v(@q.x1.xref.xcore.xq2_a1.xq1.qnpn13g2[ic]) / v(@q.x1.xref.xcore.xq2_a1.xq1.qnpn13g2[ib])
+
+* Base current left to the divider
+* The bases on VB (Q1, Q2, Q3 and the replica's copy QX) less what the replica's mirror returns
+let bases = 32 * v(@q.x1.xref.xcore.xq1_b2.xq1.qnpn13g2[ib]) + 256 * v(@q.x1.xref.xcore.xq2_a1.xq1.qnpn13g2[ib])
++ + 4 * v(@q.x1.xref.xcore.xq3a.qnpn13g2[ib]) + 2 * v(@q.x1.xref.xcore.xqxa.qnpn13g2[ib])
+let divider = (bases - abs(v(@n.x1.xref.xcore.xmpm.nsg13_hv_pmos[ids]))) * 1e9
+let divider_cold_na = divider[0]
+let divider_hot_na = divider[length(divider) - 1]
+let bases_cold_na = bases[0] * 1e9
+let bases_hot_na = bases[length(bases) - 1] * 1e9
+echo "divider_cold_na = $&divider_cold_na"
+echo "divider_hot_na = $&divider_hot_na"
+echo "bases_cold_na = $&bases_cold_na"
+echo "bases_hot_na = $&bases_hot_na"
 
 * Find the turning point of VB, where its TC is zero
 * An end of the range means that VB has no turning point inside it.

@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
 * Macro opened between the error-amplifier output and VCORE
-xref vdd 0 vddd trim4 trim3 trim2 trim1 trim0 eaout probe ibbuf heron_ref
+xref vdd 0 vddd trim4 trim3 trim2 trim1 trim0 tctrim4 tctrim3 tctrim2 tctrim1 tctrim0 eaout probe ibbuf heron_ref
 Vprobe probe eaout dc 0 ac 0
 Iprobe 0 probe dc 0 ac 0
 xbuf vdd 0 probe vref ibbuf vref buffer

@@ -11,6 +11,7 @@ Vddd vddd 0 dc {vddd} pwl(0 0 20u 0 22u {vddd})
 
 .save v(vref) v(vdd) v(x1.xref.vb) v(x1.xref.xcore.q1c) v(x1.xref.xcore.e) v(x1.xref.xcore.q2c)
 + v(x1.xref.xcore.e2) v(x1.xref.xcore.q3c) v(x1.xref.xcore.e3) v(x1.xref.xcore.cb1) v(x1.xref.xcore.cb2)
++ v(x1.xref.xcore.xc) v(x1.xref.xcore.rc) v(x1.xref.xcore.re)
 + @n.x1.xref.xsu.xmk.nsg13_hv_nmos[ids] @n.x1.xref.xsu.xmkc.nsg13_hv_nmos[ids]
 
 .control
@@ -51,8 +52,10 @@ let vce1 = v(x1.xref.xcore.q1c) - v(x1.xref.xcore.e)
 let vce2 = v(x1.xref.xcore.q2c) - v(x1.xref.xcore.e2)
 let vce3 = v(x1.xref.xcore.q3c) - v(x1.xref.xcore.e3)
 let vce4 = v(x1.xref.xcore.cb1) - v(x1.xref.xcore.cb2)
+let vce5 = v(x1.xref.xcore.xc) - v(x1.xref.xcore.e)
+let vce6 = v(x1.xref.xcore.rc) - v(x1.xref.xcore.re)
 let vce_max_v = vecmax(vce1)
-foreach vce vce2 vce3 vce4
+foreach vce vce2 vce3 vce4 vce5 vce6
   if vecmax($vce) > vce_max_v
     let vce_max_v = vecmax($vce)
   end

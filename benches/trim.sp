@@ -5,7 +5,7 @@ trim bench
 .csparam vddd_half={vddd/2}
 
 * Macro under trim
-x1 vdd 0 vddd trim4 trim3 trim2 trim1 trim0 vref heron_trim
+x1 vdd 0 vddd trim4 trim3 trim2 trim1 trim0 tctrim4 tctrim3 tctrim2 tctrim1 tctrim0 vref heron_trim
 Cload vref 0 100p
 
 * Supplies
@@ -40,6 +40,13 @@ R3 drv3 trim3 1k
 R2 drv2 trim2 1k
 R1 drv1 trim1 1k
 R0 drv0 trim0 1k
+
+* Hold the TC code at 16
+Rk4 vddd tctrim4 1k
+Rk3 0 tctrim3 1k
+Rk2 0 tctrim2 1k
+Rk1 0 tctrim1 1k
+Rk0 0 tctrim0 1k
 
 .options method=gear reltol=1e-4
 .save v(vref) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

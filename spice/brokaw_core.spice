@@ -25,18 +25,6 @@ XR7 n6 n7 VSS rppd w=4u l=1.5u b=0
 XR8 n7 B VSS rppd w=4u l=1.5u b=0
 .ends remit_oct
 
-* Collector load, eight 5 kOhm units
-.subckt rload A B VSS
-XR1 A n1 VSS rppd w=4u l=77u b=0 $ 4 um wide, so 40 kOhm drops about 0.8 V at 19.6 uA
-XR2 n1 n2 VSS rppd w=4u l=77u b=0
-XR3 n2 n3 VSS rppd w=4u l=77u b=0
-XR4 n3 n4 VSS rppd w=4u l=77u b=0
-XR5 n4 n5 VSS rppd w=4u l=77u b=0
-XR6 n5 n6 VSS rppd w=4u l=77u b=0
-XR7 n6 n7 VSS rppd w=4u l=77u b=0
-XR8 n7 B VSS rppd w=4u l=77u b=0
-.ends rload
-
 * VCAS is added so that the start-up can kick the cascode bias.
 .subckt brokaw_core VDD VSS VB C1 C2 VCORE IB_EA IB_BUF SENSE VCAS
 
@@ -91,9 +79,9 @@ XR2A E2 R2A VSS remit_oct
 XR2B R2A R2B VSS remit_oct
 XR2C R2B E VSS remit_oct
 
-* R1, 83 units
-* The base current through the trim divider rises with temperature and adds to the PTAT slope,
-* so 83/24 sits below the plain zero-TC ratio. It keeps the TC under 30 ppm/C at ss_cold and ff_hot.
+* R1, 80 units
+* R1 also carries the replica's 2.4 uA. The ratio puts TC code 16 at the median of the corners'
+* zero-slope codes, so the TC trim's range covers the corners and 3 sigma of mismatch either way.
 XR1A E R1A VSS remit_oct
 XR1B R1A R1B VSS remit_oct
 XR1C R1B R1C VSS remit_oct
@@ -103,10 +91,7 @@ XR1F R1E R1F VSS remit_oct
 XR1G R1F R1G VSS remit_oct
 XR1H R1G R1H VSS remit_oct
 XR1I R1H R1I VSS remit_oct
-XR1J R1I R1J VSS remit_oct
-XR1K1 R1J R1K1 VSS rppd w=4u l=1.5u b=0
-XR1K2 R1K1 R1K2 VSS rppd w=4u l=1.5u b=0
-XR1K3 R1K2 VSS VSS rppd w=4u l=1.5u b=0
+XR1J R1I VSS VSS remit_oct
 
 * Lead capacitor across the upper divider
 * The 288 emitter cells put about 0.9 pF on VB, which with the divider's 29 kOhm at the tap left
@@ -117,9 +102,7 @@ XCFF VCORE VB cap_cmim w=51u l=51u $ about 4 pF
 XMC1 C1 VCAS Q1C VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ half of XMC2, so Q1C sits one delta-VBE lower and Q1 and Q2 see the same VCE
 XMC2 C2 VCAS Q2C VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.2u pd=21.6u $ weak inversion at 20 uA, about 0.7 V of VGS, widened with the leg current to keep 1 uA/um
 
-* Collector loads, 40 kOhm for EA input headroom at 2.7 V and -40 C
-XRL1 VDD C1 VSS rload
-XRL2 VDD C2 VSS rload
+* The collector loads and their taps are in tc_trim.
 
 * Bias leg Q3, about 4 uA
 XQ3A Q3C VB E3 VSS npn13G2 Nx=1 selft=0
@@ -129,6 +112,24 @@ XQ3D Q3C VB E3 VSS npn13G2 Nx=1 selft=0
 XR3 E3 VSS VSS rhigh w=1u l=60u b=0 $ about 90 kOhm, 4 uA at VB = 1.04 V
 XMC3 PB VCAS Q3C VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds Q3 under 1.4 V of VCE
 
+* Base-current replica
+* QX copies four of Q1's units, and QR carries that current with its base fed from the diode MPD
+* alone, so MPD's current is the base current of four units. MPM copies it into VB, and the
+* divider carries almost none of the bases' current, whose rise with temperature no
+* single-temperature trim can remove.
+XQXA XC VB E VSS npn13G2 Nx=1 selft=0 $ same VBE and density as Q1, 2.4 uA into R1
+XQXB XC VB E VSS npn13G2 Nx=1 selft=0
+XQXC XC VB E VSS npn13G2 Nx=1 selft=0
+XQXD XC VB E VSS npn13G2 Nx=1 selft=0
+XMCX RE VCAS XC VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds QX's VCE near Q1's
+XQRA RC RB RE VSS npn13G2 Nx=1 selft=0
+XQRB RC RB RE VSS npn13G2 Nx=1 selft=0
+XQRC RC RB RE VSS npn13G2 Nx=1 selft=0
+XQRD RC RB RE VSS npn13G2 Nx=1 selft=0
+XMPC RC RC VDD VDD sg13_hv_pmos w=24u l=1u ng=2 as=5.6p ad=3.36p ps=35.2u pd=17.7u $ near MPD's current density, so QR's VCE is about its own VBE
+XMPD RB RB VDD VDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries only QR's base current, a few nA
+XMPM VB RB VDD VDD sg13_hv_pmos w=19u l=4u ng=19 as=3.61p ad=3.61p ps=26.2u pd=26.2u $ 19 fingers of MPD's width, for the bases of Q1, Q2, Q3 and QX
+
 * PMOS mirrors, long L for matching
 XMP3 PB PB VDD VDD sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u $ 4 uA diode, long L against mismatch of the bias copies
 XMPEA IB_EA PB VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ 2 uA to the error amplifier
@@ -136,14 +137,15 @@ XMPBUF IB_BUF PB VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16
 XMPCAS VCAS PB VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ 2 uA into the cascode bias stack
 XMPSEN SENSE PB VDD VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 uA tells the start-up that the bias leg conducts
 
-* Cascode bias, VGS plus VBE plus 1.5 times the bias leg's emitter voltage
-* RCB is three units of R3 and carries half of Q3's current, so CB2 sits at 1.5 (VB - VBE3). This
-* rising step in place of a second VBE holds VCAS at 2.24 to 2.32 V over the corners (two VBE gave
-* 2.12 to 2.62 V), so XMPCAS keeps about 0.45 V at 2.7 V and -40 C.
+* Cascode bias, VGS plus VBE plus 1.2 times the bias leg's emitter voltage
+* RCB is 2.4 units of R3 and carries half of Q3's current, so CB2 sits at 1.2 (VB - VBE3). This
+* rising step in place of a second VBE holds VCAS nearly flat over the corners (two VBE spread it
+* by 0.5 V). The factor was 1.5, which left XMPCAS 41 mV above saturation at ss, 125 C and 2.7 V,
+* and TC code 31 lifts VB by about 27 mV more.
 XMCD VCAS VCAS CB1 VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same density as XMC2 and XMC3
 XQCB1 CB1 CB1 CB2 VSS npn13G2 Nx=1 selft=0
 XRCB1 CB2 RCBA VSS rhigh w=1u l=60u b=0 $ R3's unit, so CB2 tracks E3 over process
 XRCB2 RCBA RCBB VSS rhigh w=1u l=60u b=0
-XRCB3 RCBB VSS VSS rhigh w=1u l=60u b=0
+XRCB3 RCBB VSS VSS rhigh w=1u l=24u b=0 $ 0.4 of a unit
 
 .ends brokaw_core

@@ -31,8 +31,8 @@ XNL2 X1 DA VSS VSS sg13_hv_nmos w=48u l=8u ng=8 as=9.18p ad=8.16p ps=62.1u pd=54
 * The pull-up slews VREF four times faster than the Miller capacitor lets VREF - X1 grow, so X1
 * reaches the on-level of XNO while VREF is still below 0.8 V and the loop, not the pull-up,
 * ends the rise.
-XNO OUT X1 VSS VSS sg13_hv_nmos w=80u l=1u ng=40 as=16.2p ad=15.2p ps=104.8u pd=95.2u ; 40 uA, high gm for the second pole
-XPO OUT PBG VDD VDD sg13_hv_pmos w=160u l=1u ng=40 as=32.4p ad=30.4p ps=192.8u pd=174.4u ; 40 uA class-A pull-up
+XNO OUT X1 VSS VSS sg13_hv_nmos w=80u l=1u ng=40 as=16.2p ad=15.2p ps=104.8u pd=95.2u ; 36 uA, high gm for the second pole
+XPO OUT PBG VDD VDD sg13_hv_pmos w=144u l=1u ng=36 as=29.2p ad=27.4p ps=173.5u pd=157u ; 36 uA class-A pull-up, 4 uA below its first size to pay for the base-current replica
 
 * output sink
 * Holds VREF at VSS while the replica keeps the pull-up off (VCORE near VDD, or VDD short of

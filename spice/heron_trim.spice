@@ -2,22 +2,31 @@
 
 * Reference without its output buffer
 * EAOUT and VCORE are joined one level up, so that a loop bench can open the core loop there.
-.subckt heron_ref VDD VSS VDDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EAOUT VCORE IB_BUF
+.subckt heron_ref VDD VSS VDDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TCTRIM4 TCTRIM3 TCTRIM2 TCTRIM1 TCTRIM0
++ EAOUT VCORE IB_BUF
 
 * Core and loop
 XCORE VDD VSS VB C1 C2 VCORE IB_EA IB_BUF SENSE VCAS brokaw_core
-XEA VDD VSS C1 C2 EAOUT IB_EA error_amp
+XEA VDD VSS S1 S2 EAOUT IB_EA error_amp
 XSU VDD VSS SENSE VB VCAS startup
 
 * Gain divider and tap tree
 XTRIM VCORE VSS VB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 VDD trim_array
-XLS VDD VDDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 level_shift
+
+* Tapped collector loads and their tap trees
+XTC VDD VSS C1 C2 S1 S2 U4 U3 U2 U1 U0 UB4 UB3 UB2 UB1 UB0 tc_trim
+
+* Level shifter for both codes
+XLS VDD VDDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0
++ TCTRIM4 TCTRIM3 TCTRIM2 TCTRIM1 TCTRIM0 U4 U3 U2 U1 U0 UB4 UB3 UB2 UB1 UB0 level_shift
 
 * Estimated wire loads, Metal2 at about 0.12 fF/um with fringe
 * The sense pair runs matched, side by side over the core, so both get the same load.
 CW_VB VB VSS 25f $ 200 um from the tap tree across the npn array
-CW_C1 C1 VSS 12f $ 100 um, loads to amplifier input
-CW_C2 C2 VSS 12f $ 100 um, matched to C1
+CW_C1 C1 VSS 6f $ 50 um, cascode to the load's last tap
+CW_C2 C2 VSS 6f $ 50 um, matched to C1
+CW_S1 S1 VSS 12f $ 100 um, tap tree to amplifier input
+CW_S2 S2 VSS 12f $ 100 um, matched to S1
 CW_EA EAOUT VSS 15f $ 120 um, amplifier to the divider top
 CW_VCORE VCORE VSS 25f $ 200 um, divider top to the buffer input
 CW_IBEA IB_EA VSS 10f $ 80 um bias line
@@ -30,9 +39,10 @@ CW_VCAS VCAS VSS 15f $ 120 um along three cascodes
 
 .ends heron_ref
 
-.subckt heron_trim VDD VSS VDDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF
+.subckt heron_trim VDD VSS VDDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TCTRIM4 TCTRIM3 TCTRIM2 TCTRIM1 TCTRIM0 VREF
 
-XREF VDD VSS VDDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCORE VCORE IB_BUF heron_ref
+XREF VDD VSS VDDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TCTRIM4 TCTRIM3 TCTRIM2 TCTRIM1 TCTRIM0 VCORE VCORE IB_BUF
++ heron_ref
 
 * Output buffer, fed back at the pin
 XBUF VDD VSS VCORE VREF IB_BUF VREF buffer

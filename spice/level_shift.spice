@@ -35,7 +35,9 @@ Xtbn TB q VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u 
 Xtbp TB q VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 .ends level_shift_bit
 
+* A4..A0 carry the gain code to T and TB, and K4..K0 the TC code to U and UB.
 .subckt level_shift VDD VDDD VSS A4 A3 A2 A1 A0 T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0
++ K4 K3 K2 K1 K0 U4 U3 U2 U1 U0 UB4 UB3 UB2 UB1 UB0
 
 * Detect a missing VDDD
 * The pull-up gates sit on VDDD. They conduct fully only while VDDD is absent,
@@ -55,11 +57,18 @@ Xdet2p absent early VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p
 Xdet3n present absent VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xdet3p present absent VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Shift the bits
-* Without VDDD every latch is forced to code 16, so the tap tree stays connected.
+* Shift the gain bits
+* Without VDDD every latch is forced to code 16, so both tap trees stay connected.
 Xbit4 VDD VDDD VSS A4 T4 TB4 present VSS absent level_shift_bit
 Xbit3 VDD VDDD VSS A3 T3 TB3 present absent VSS level_shift_bit
 Xbit2 VDD VDDD VSS A2 T2 TB2 present absent VSS level_shift_bit
 Xbit1 VDD VDDD VSS A1 T1 TB1 present absent VSS level_shift_bit
 Xbit0 VDD VDDD VSS A0 T0 TB0 present absent VSS level_shift_bit
+
+* Shift the TC bits
+Xtcbit4 VDD VDDD VSS K4 U4 UB4 present VSS absent level_shift_bit
+Xtcbit3 VDD VDDD VSS K3 U3 UB3 present absent VSS level_shift_bit
+Xtcbit2 VDD VDDD VSS K2 U2 UB2 present absent VSS level_shift_bit
+Xtcbit1 VDD VDDD VSS K1 U1 UB1 present absent VSS level_shift_bit
+Xtcbit0 VDD VDDD VSS K0 U0 UB0 present absent VSS level_shift_bit
 .ends level_shift

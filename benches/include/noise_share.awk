@@ -45,6 +45,7 @@ END {
     if (name ~ /^[a-z]\.x1\.xbuf\./) block = "buffer"
     else if (name ~ /^[a-z]\.x1\.xref\.xea\./) block = "error_amp"
     else if (name ~ /^[a-z]\.x1\.xref\.xcore\./) block = "core"
+    else if (name ~ /^[a-z]\.x1\.xref\.xtc\./) block = "core"
     else if (name ~ /^[a-z]\.x1\.xref\.xtrim\./) block = "trim_array"
     else if (name ~ /^[a-z]\.x1\.xref\.xsu\./) block = "startup"
     else if (name ~ /^[a-z]\.x1\.xref\.xls\./) block = "level_shift"

@@ -1,5 +1,5 @@
 * Trim pin drivers
-* The code is the value of vcode. Each bit follows VDDD and reaches its pin through 1 kOhm.
+* The codes are the values of vcode and vtccode. Each bit follows VDDD and reaches its pin through 1 kOhm.
 Vcode vcode 0 dc 16
 Bt4 a4 0 V = v(vddd) * (floor((v(vcode) + 0.5) / 16) - 2 * floor((v(vcode) + 0.5) / 32))
 Bt3 a3 0 V = v(vddd) * (floor((v(vcode) + 0.5) / 8) - 2 * floor((v(vcode) + 0.5) / 16))
@@ -11,3 +11,14 @@ Rt3 a3 trim3 1k
 Rt2 a2 trim2 1k
 Rt1 a1 trim1 1k
 Rt0 a0 trim0 1k
+Vtccode vtccode 0 dc 16
+Bk4 k4 0 V = v(vddd) * (floor((v(vtccode) + 0.5) / 16) - 2 * floor((v(vtccode) + 0.5) / 32))
+Bk3 k3 0 V = v(vddd) * (floor((v(vtccode) + 0.5) / 8) - 2 * floor((v(vtccode) + 0.5) / 16))
+Bk2 k2 0 V = v(vddd) * (floor((v(vtccode) + 0.5) / 4) - 2 * floor((v(vtccode) + 0.5) / 8))
+Bk1 k1 0 V = v(vddd) * (floor((v(vtccode) + 0.5) / 2) - 2 * floor((v(vtccode) + 0.5) / 4))
+Bk0 k0 0 V = v(vddd) * (floor(v(vtccode) + 0.5) - 2 * floor((v(vtccode) + 0.5) / 2))
+Rk4 k4 tctrim4 1k
+Rk3 k3 tctrim3 1k
+Rk2 k2 tctrim2 1k
+Rk1 k1 tctrim1 1k
+Rk0 k0 tctrim0 1k
