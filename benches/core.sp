@@ -22,17 +22,14 @@ echo "ea_pair_margin_v = $&ea_pair_margin_v"
 echo "vce_q1_op_v = $&vce_q1_op_v"
 echo "vce_q3_op_v = $&vce_q3_op_v"
 
-* Cascode-bias margin over the TC codes
-* The code lifts VB and with it VCAS, so XMPCAS has least room at code 31.
+* Cascode-bias margin at the top TC code
+* VB rises with the TC code (row tc_code_monotonic) and lifts VCAS with it, so XMPCAS has its
+* least room at code 31.
 save @n.x1.xref.xcore.xmpcas.nsg13_hv_pmos[vds] @n.x1.xref.xcore.xmpcas.nsg13_hv_pmos[vdss]
-dc vtccode 0 31 1
-let mpcas_tc = @n.x1.xref.xcore.xmpcas.nsg13_hv_pmos[vds] - @n.x1.xref.xcore.xmpcas.nsg13_hv_pmos[vdss]
-if length(mpcas_tc) < 32
-  echo "core: TC code sweep short, $&length(mpcas_tc) of 32 points"
-  quit 1
-end
-let mpcas_margin_tc_v = vecmin(mpcas_tc)
-echo "mpcas_margin_tc_v = $&mpcas_margin_tc_v"
+dc vtccode 31 31 1
+let mpcas_tc31 = @n.x1.xref.xcore.xmpcas.nsg13_hv_pmos[vds] - @n.x1.xref.xcore.xmpcas.nsg13_hv_pmos[vdss]
+let mpcas_margin_tc31_v = mpcas_tc31[0]
+echo "mpcas_margin_tc31_v = $&mpcas_margin_tc31_v"
 alter vtccode dc = 16
 
 * Sweep temperature
