@@ -127,8 +127,8 @@ XQRB RC RB RE VSS npn13G2 Nx=1 selft=0
 XQRC RC RB RE VSS npn13G2 Nx=1 selft=0
 XQRD RC RB RE VSS npn13G2 Nx=1 selft=0
 XMPC RC RC VDD VDD sg13_hv_pmos w=24u l=1u ng=2 as=5.6p ad=3.36p ps=35.2u pd=17.7u $ near MPD's current density, so QR's VCE is about its own VBE
-XMPD RB RB VDD VDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries only QR's base current, a few nA
-XMPM VB RB VDD VDD sg13_hv_pmos w=19u l=4u ng=19 as=3.61p ad=3.61p ps=26.2u pd=26.2u $ 19 fingers of MPD's width, for the bases of Q1, Q2, Q3 and QX
+XMPD RB RB VDD VDD sg13_hv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ carries only QR's base current, a few nA, small so that its gate settles within microseconds
+XMPM VB RB VDD VDD sg13_hv_pmos w=11.4u l=2u ng=19 as=2.17p ad=2.17p ps=22.9u pd=22.9u $ 19 fingers of MPD's size, for the bases of Q1, Q2, Q3 and QX
 
 * PMOS mirrors, long L for matching
 XMP3 PB PB VDD VDD sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u $ 4 uA diode, long L against mismatch of the bias copies
