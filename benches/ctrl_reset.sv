@@ -5,7 +5,7 @@
 module ctrl_reset;
 
     localparam real PERIOD = 100.0;
-    localparam int  OUTPUTS = 11;
+    localparam int  OUTPUTS = 21;
 
     logic clk = 1'b0;
 
@@ -14,39 +14,47 @@ module ctrl_reset;
     // Power-up with every input unknown
     logic       powerup_rst_n;
     logic       powerup_start;
+    logic       powerup_phase;
     logic       powerup_cmp;
-    logic [4:0] powerup_stored;
+    logic [9:0] powerup_stored;
     logic [4:0] powerup_code;
-    logic [4:0] powerup_fuse;
+    logic [4:0] powerup_tccode;
+    logic [9:0] powerup_fuse;
     logic       powerup_done;
 
     trim_ctrl powerup (
         .clk    (clk),
         .rst_n  (powerup_rst_n),
         .start  (powerup_start),
+        .phase  (powerup_phase),
         .cmp    (powerup_cmp),
         .stored (powerup_stored),
         .code   (powerup_code),
+        .tccode (powerup_tccode),
         .fuse   (powerup_fuse),
         .done   (powerup_done)
     );
 
-    // Reset in the middle of a search
+    // Reset in the middle of a TC search, which holds the gain code at 16
     logic       search_rst_n;
     logic       search_start = 1'b0;
+    logic       search_phase = 1'b1;
     logic       search_cmp = 1'b0;
-    logic [4:0] search_stored = 5'b01101;
+    logic [9:0] search_stored = 10'b00110_01101;
     logic [4:0] search_code;
-    logic [4:0] search_fuse;
+    logic [4:0] search_tccode;
+    logic [9:0] search_fuse;
     logic       search_done;
 
     trim_ctrl midsearch (
         .clk    (clk),
         .rst_n  (search_rst_n),
         .start  (search_start),
+        .phase  (search_phase),
         .cmp    (search_cmp),
         .stored (search_stored),
         .code   (search_code),
+        .tccode (search_tccode),
         .fuse   (search_fuse),
         .done   (search_done)
     );
@@ -55,19 +63,23 @@ module ctrl_reset;
     logic       stopped_clk = 1'b0;
     logic       stopped_rst_n;
     logic       stopped_start;
+    logic       stopped_phase;
     logic       stopped_cmp;
-    logic [4:0] stopped_stored = 5'b10010;
+    logic [9:0] stopped_stored = 10'b01011_10010;
     logic [4:0] stopped_code;
-    logic [4:0] stopped_fuse;
+    logic [4:0] stopped_tccode;
+    logic [9:0] stopped_fuse;
     logic       stopped_done;
 
     trim_ctrl stopped (
         .clk    (stopped_clk),
         .rst_n  (stopped_rst_n),
         .start  (stopped_start),
+        .phase  (stopped_phase),
         .cmp    (stopped_cmp),
         .stored (stopped_stored),
         .code   (stopped_code),
+        .tccode (stopped_tccode),
         .fuse   (stopped_fuse),
         .done   (stopped_done)
     );
@@ -85,20 +97,20 @@ module ctrl_reset;
     endfunction
 
     // Reset from power-up
-    // Every input is unknown until reset, and start and cmp stay unknown through it, because they
-    // only reach the synchroniser flops. cmp also stays unknown after it, because an idle
-    // controller ignores it.
+    // Every input is unknown until reset, and start, phase and cmp stay unknown through it, because
+    // they only reach the synchroniser flops. phase and cmp also stay unknown after it, because an
+    // idle controller ignores them.
     task automatic reset_powerup;
         #10 powerup_rst_n = 1'b0;
         repeat (3) @(posedge clk);
-        #(PERIOD / 4) powerup_stored = 5'b10110;
+        #(PERIOD / 4) powerup_stored = 10'b01001_10110;
         powerup_start = 1'b0;
         repeat (2) @(posedge clk);
         #(PERIOD / 4) powerup_rst_n = 1'b1;
-        #1 powerup_unknown |= unknown_bits({powerup_code, powerup_fuse, powerup_done});
+        #1 powerup_unknown |= unknown_bits({powerup_code, powerup_tccode, powerup_fuse, powerup_done});
         repeat (5) begin
             @(negedge clk);
-            powerup_unknown |= unknown_bits({powerup_code, powerup_fuse, powerup_done});
+            powerup_unknown |= unknown_bits({powerup_code, powerup_tccode, powerup_fuse, powerup_done});
         end
         $display("powerup: %0d of %0d output bits unknown after reset with unknown inputs",
                  $countones(powerup_unknown), OUTPUTS);
@@ -115,10 +127,10 @@ module ctrl_reset;
         search_start = 1'b0;
         repeat (3) @(posedge clk);
         #(PERIOD / 4) search_rst_n = 1'b1;
-        #1 search_unknown |= unknown_bits({search_code, search_fuse, search_done});
+        #1 search_unknown |= unknown_bits({search_code, search_tccode, search_fuse, search_done});
         repeat (5) begin
             @(negedge clk);
-            search_unknown |= unknown_bits({search_code, search_fuse, search_done});
+            search_unknown |= unknown_bits({search_code, search_tccode, search_fuse, search_done});
         end
         $display("midsearch: %0d of %0d output bits unknown after a reset during a search",
                  $countones(search_unknown), OUTPUTS);
@@ -129,8 +141,8 @@ module ctrl_reset;
         #10 stopped_rst_n = 1'b0;
         #300 stopped_start = 1'b0;
         #100 stopped_rst_n = 1'b1;
-        #1 stopped_unknown |= unknown_bits({stopped_code, stopped_fuse, stopped_done});
-        #200 stopped_unknown |= unknown_bits({stopped_code, stopped_fuse, stopped_done});
+        #1 stopped_unknown |= unknown_bits({stopped_code, stopped_tccode, stopped_fuse, stopped_done});
+        #200 stopped_unknown |= unknown_bits({stopped_code, stopped_tccode, stopped_fuse, stopped_done});
         $display("stopped: %0d of %0d output bits unknown after a reset with no clock edge",
                  $countones(stopped_unknown), OUTPUTS);
     endtask

@@ -23,13 +23,16 @@ Ain [clk rst start] [clk_d rst_d start_d] logic_in
 Acmp [vref] [cmp_d] tester
 .model tester adc_bridge in_low={vthr} in_high={vthr} rise_delay=0.1n fall_delay=0.1n
 
-* Tie the fuse readback to zero
+* Gain search alone, with the TC half of the fuse readback at code 16 and the gain half at zero
 Alow low_d pulldown
 .model pulldown d_pulldown load=1p
+Ahigh high_d pullup
+.model pullup d_pullup load=1p
 
 * Controller in Icarus
-Actl [clk_d rst_d start_d cmp_d low_d low_d low_d low_d low_d]
-+ [code4_d code3_d code2_d code1_d code0_d fuse4_d fuse3_d fuse2_d fuse1_d fuse0_d done_d] controller
+Actl [clk_d rst_d start_d low_d cmp_d high_d low_d low_d low_d low_d low_d low_d low_d low_d low_d]
++ [code4_d code3_d code2_d code1_d code0_d tccode4_d tccode3_d tccode2_d tccode1_d tccode0_d
++ fuse9_d fuse8_d fuse7_d fuse6_d fuse5_d fuse4_d fuse3_d fuse2_d fuse1_d fuse0_d done_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"] delay=0.1n
 
 * Drive the trim pins at VDDD through 1 kOhm

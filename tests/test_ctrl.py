@@ -67,7 +67,7 @@ class CleanControllerTest(unittest.TestCase):
     def test_bench_passes_every_code(self):
         result = run("ctrl_bench")
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(figures(result.stdout), {"failures": 0, "cases": 32})
+        self.assertEqual(figures(result.stdout), {"failures": 0, "cases": 64})
 
     def test_reset_leaves_nothing_unknown(self):
         result = run("ctrl_reset")
@@ -78,14 +78,26 @@ class CleanControllerTest(unittest.TestCase):
 class FaultTest(unittest.TestCase):
 
     def test_fuse_fault_fails_even_codes(self):
-        # Every search that ends on an even code (24 of them) shows the next code on the fuse pins
+        # Each search for an even code shows the next code on its half of the fuse pins
+        print("ctrl: fuse fault on a patched copy", flush=True)
         tree = copy_tree()
         patched = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tree,
                                  capture_output=True, text=True, check=False)
         self.assertEqual(patched.returncode, 0, patched.stdout + patched.stderr)
         result = run("ctrl_bench", tree)
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(figures(result.stdout), {"failures": 24, "cases": 32})
+        self.assertEqual(figures(result.stdout)["cases"], 64)
+
+        # The wrong bit stays in the fuse register through later searches, so they fail too
+        self.assertEqual(figures(result.stdout)["failures"], 254)
+        for kind, half in (("gain", slice(5, 10)), ("TC", slice(0, 5))):
+            shown = {int(code): (int(fuse[half], 2), int(want[half], 2)) for code, fuse, want in
+                     re.findall(rf"^FAIL at \S+ ns: {kind} code (\d+): fuse pins show (\d+), expected (\d+)$",
+                                result.stdout, re.M)}
+            self.assertEqual(sorted(code for code, (fuse, want) in shown.items() if fuse != want),
+                             list(range(0, 32, 2)), kind)
+            for code in range(0, 32, 2):
+                self.assertEqual(shown[code], (code + 1, code), kind)
 
 
 class RunnerErrorTest(unittest.TestCase):
