@@ -16,6 +16,14 @@ TNF = 1.5e-4
 CODES = measure.CODES
 TOP_CODE = CODES - 1
 
+# TC taps: Q2's 256 units over Q1's 32, and the code at which the model's core terms are fitted
+NRATIO = 8.0
+TC_MID = 16
+
+# Bracket of the fitted tap resistance in tap units, far past any step that the TC trim can have
+TCR0_LOW = 1.0
+TCR0_HIGH = 1e6
+
 
 def solve(matrix, vector):
     """Gaussian elimination with partial pivoting on a small square system."""
@@ -54,12 +62,16 @@ def finite_pairs(first, second, names):
     return left, right
 
 
+def require_every_code(codes, what):
+    seen = sorted(round(code) for code in codes)
+    if any(abs(code - round(code)) > 1e-6 for code in codes) or seen != list(range(CODES)):
+        raise MeasureError(f"{what} needs each code 0 to {TOP_CODE} once")
+
+
 def fit_divider(codes, vrefs):
     """RB and VB RTOT from VREF = VB RTOT / (RB + 31 - code), with 1/VREF a straight line in code."""
     codes, vrefs = finite_pairs(codes, vrefs, ("codes", "values"))
-    seen = sorted(round(code) for code in codes)
-    if any(abs(code - round(code)) > 1e-6 for code in codes) or seen != list(range(CODES)):
-        raise MeasureError(f"divider fit needs each code 0 to {TOP_CODE} once")
+    require_every_code(codes, "divider fit")
     if min(vrefs) <= 0:
         raise MeasureError("divider fit needs positive VREF values")
 
@@ -154,12 +166,62 @@ def fit_model(codes, code_vrefs, temps_c, vbes, temp_vrefs, temp_code, vdds, sup
     return params
 
 
-def model_vref(params, temp_c, vdd, code):
+def tap_ratios(tcr0, nratio, tccode):
+    """PTAT term and Q1's current at a TC code, each against TC code 16."""
+    def terms(code):
+        p = (tcr0 + code) / (tcr0 + TOP_CODE - code)
+        return (1 + p) * math.log(nratio * p), p * math.log(nratio * p)
+
+    if not (tcr0 > 0 and nratio > 1):
+        raise MeasureError(f"tap resistance {tcr0:g} or area ratio {nratio:g} out of range")
+    ptat, current = terms(tccode)
+    ptat_mid, current_mid = terms(TC_MID)
+    return ptat / ptat_mid, current / current_mid
+
+
+def model_vref(params, temp_c, vdd, code, tccode=TC_MID):
     """The model's equation, for the tests and for reading the fit."""
     kelvin = temp_c + ZERO_C
-    vb = nf_factor(temp_c) * (vbe_at(params, temp_c) + params["VPTAT0"] * kelvin / T0)
+    ptat, current = 1.0, 1.0
+    if tccode != TC_MID:
+        ptat, current = tap_ratios(params["TCR0"], params["NRATIO"], tccode)
+    vbe = vbe_at(params, temp_c) + K_OVER_Q * kelvin * math.log(current)
+    vb = nf_factor(temp_c) * (vbe + params["VPTAT0"] * ptat * kelvin / T0)
     gain = params["RTOT"] / (params["RB"] + TOP_CODE - code)
     return vb * gain * (1 + params["KVDD"] * (vdd - params["VDD0"]))
+
+
+def fit_tc(params, tc_codes, vrefs, gain_code, temp_c, vdd):
+    """TCR0, by least squares on VREF over the 32 TC codes at one gain code, NRATIO fixed."""
+    tc_codes, vrefs = finite_pairs(tc_codes, vrefs, ("TC codes", "values"))
+    require_every_code(tc_codes, "TC fit")
+    slope = least_squares([[1.0, code] for code in tc_codes], vrefs)[1]
+    if slope <= 0:
+        raise MeasureError("VREF does not rise with the TC code, so the tap law does not fit")
+
+    def misfit(log_tcr0):
+        trial = dict(params, TCR0=math.exp(log_tcr0), NRATIO=NRATIO)
+        return sum((model_vref(trial, temp_c, vdd, gain_code, round(code)) - value) ** 2
+                   for code, value in zip(tc_codes, vrefs))
+
+    # Golden-section search on ln TCR0, over which the misfit has one minimum
+    low, high = math.log(TCR0_LOW), math.log(TCR0_HIGH)
+    golden = (math.sqrt(5) - 1) / 2
+    left, right = high - golden * (high - low), low + golden * (high - low)
+    left_misfit, right_misfit = misfit(left), misfit(right)
+    while high - low > 1e-9:
+        if left_misfit < right_misfit:
+            high, right, right_misfit = right, left, left_misfit
+            left = high - golden * (high - low)
+            left_misfit = misfit(left)
+        else:
+            low, left, left_misfit = left, right, right_misfit
+            right = low + golden * (high - low)
+            right_misfit = misfit(right)
+    tcr0 = math.exp((low + high) / 2)
+    if not TCR0_LOW * 1.01 < tcr0 < TCR0_HIGH / 1.01:
+        raise MeasureError(f"TC fit ran to the end of its range at TCR0 {tcr0:g}")
+    return {"TCR0": tcr0, "NRATIO": NRATIO}
 
 
 def read_columns(path, count):

@@ -20,6 +20,9 @@ spec.loader.exec_module(model_bench)
 
 PARAMS = {"VG0": 1.05, "VBE0": 0.63, "ETA": 1.4, "VPTAT0": 0.41, "TNF": model.TNF,
           "RTOT": 550.0, "RB": 465.0, "KVDD": -4e-5, "VDD0": 3.3}
+
+# The tap law of the tables tccodes_law*.txt, VREF at gain code 16 and 27 C
+TAPS = dict(PARAMS, TCR0=470.0, NRATIO=8.0)
 TEMPS = [-40.0 + 5.0 * step for step in range(34)]
 SUPPLIES = [2.7 + 0.1 * step for step in range(10)]
 CODES = list(range(32))
@@ -138,6 +141,76 @@ class WholeFitTest(unittest.TestCase):
             self.assertAlmostEqual(value, model.model_vref(PARAMS, temp, 3.3, 16), places=8)
         for vdd, value in sweeps["supply"]:
             self.assertAlmostEqual(value, model.model_vref(PARAMS, 27.0, vdd, 16), places=8)
+
+
+class TapFitTest(unittest.TestCase):
+
+    def table(self, name):
+        return measure.read_code_table(CASES / name)
+
+    def test_known_table(self):
+        print("model: TC law table with TCR0 470 at gain code 16", flush=True)
+        fit = model.fit_tc(PARAMS, CODES, self.table("tccodes_law.txt"), 16, 27.0, 3.3)
+        self.assertAlmostEqual(fit["TCR0"], 470.0, delta=0.05)
+        self.assertEqual(fit["NRATIO"], 8.0)
+
+    def test_known_table_reversed_file(self):
+        fit = model.fit_tc(PARAMS, CODES, self.table("tccodes_law_reversed.txt"), 16, 27.0, 3.3)
+        self.assertAlmostEqual(fit["TCR0"], 470.0, delta=0.05)
+
+    def test_reversed_pairs(self):
+        values = self.table("tccodes_law.txt")
+        fit = model.fit_tc(PARAMS, CODES[::-1], values[::-1], 16, 27.0, 3.3)
+        self.assertAlmostEqual(fit["TCR0"], 470.0, delta=0.05)
+
+    def test_half_the_tap_resistance_is_seen(self):
+        print("model: TC law with TCR0 235 at gain code 9", flush=True)
+        taps = dict(TAPS, TCR0=235.0)
+        values = [model.model_vref(taps, 27.0, 3.3, 9, code) for code in CODES]
+        fit = model.fit_tc(PARAMS, CODES, values, 9, 27.0, 3.3)
+        self.assertAlmostEqual(fit["TCR0"], 235.0, places=3)
+
+    def test_law_at_code_16_is_the_core(self):
+        # Code 16 is where the core terms were fitted, so the taps leave VREF alone there
+        for tcr0 in (100.0, 470.0, 2000.0):
+            taps = dict(TAPS, TCR0=tcr0)
+            self.assertAlmostEqual(model.model_vref(taps, 27.0, 3.3, 16, 16),
+                                   model.model_vref(PARAMS, 27.0, 3.3, 16), places=12)
+
+    def test_law_rises_with_code(self):
+        values = self.table("tccodes_law.txt")
+        self.assertTrue(all(later > earlier for earlier, later in zip(values, values[1:])))
+
+    def test_values_against_reversed_codes_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            model.fit_tc(PARAMS, CODES[::-1], self.table("tccodes_law.txt"), 16, 27.0, 3.3)
+
+    def test_flat_table_fails(self):
+        # A table far flatter than any tap law drives the fit to the end of its range
+        values = [1.2 + 1e-9 * code for code in CODES]
+        with self.assertRaises(measure.MeasureError):
+            model.fit_tc(PARAMS, CODES, values, 16, 27.0, 3.3)
+
+    def test_garbled_table_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.table("tccodes_garbled.txt")
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.table("tccodes_missing_code.txt")
+        values = self.table("tccodes_law.txt")
+        with self.assertRaises(measure.MeasureError):
+            model.fit_tc(PARAMS, CODES[:20] + CODES[21:], values[:20] + values[21:], 16, 27.0, 3.3)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.table("no_such_tccodes.txt")
+
+    def test_nan_fails(self):
+        values = self.table("tccodes_law.txt")
+        values[5] = math.nan
+        with self.assertRaises(measure.MeasureError):
+            model.fit_tc(PARAMS, CODES, values, 16, 27.0, 3.3)
 
 
 class BenchReadTest(unittest.TestCase):
