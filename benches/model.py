@@ -13,15 +13,15 @@ import heron_bench as bench  # noqa: E402
 import heron_measure as measure  # noqa: E402
 import heron_model as model  # noqa: E402
 
-ECHO = ("opcheck:", "codes:", "model:")
+ECHO = ("opcheck:", "codes:", "tccodes:", "model:")
 REFERENCE_CODE = 16
-ORDER = ("VG0", "VBE0", "ETA", "VPTAT0", "TNF", "RTOT", "RB", "KVDD", "VDD0")
+ORDER = ("VG0", "VBE0", "ETA", "VPTAT0", "TNF", "RTOT", "RB", "TCR0", "NRATIO", "KVDD", "VDD0")
 SOURCES = ["benches/model_tb.sv", "model/heron_trim_model.sv"]
-LINE = re.compile(r"^(code|temp|supply) (\S+) (\S+)$")
+LINE = re.compile(r"^(code|temp|supply|tc) (\S+) (\S+)$")
 
 
 def run_model(work, params, temp_c):
-    """Compile and run the model's bench in Icarus, and return its three sweeps."""
+    """Compile and run the model's bench in Icarus, and return its four sweeps."""
     overrides = [f"-Pmodel_tb.{name}={params[name]:.12e}" for name in ORDER]
     overrides += [f"-Pmodel_tb.TEMP={temp_c:.6e}", f"-Pmodel_tb.CODE={REFERENCE_CODE}"]
     image = work / "model_tb.vvp"
@@ -39,8 +39,8 @@ def run_model(work, params, temp_c):
 
 
 def parse_model_log(text, source="model log"):
-    """The model bench's code, temperature and supply sweeps, each a list of (axis, VREF)."""
-    sweeps = {"code": [], "temp": [], "supply": []}
+    """The model bench's code, temperature, supply and TC-code sweeps, each a list of (axis, VREF)."""
+    sweeps = {"code": [], "temp": [], "supply": [], "tc": []}
     for number, line in enumerate(text.splitlines(), 1):
         match = LINE.match(line)
         where = f"{source}:{number}"
@@ -49,7 +49,7 @@ def parse_model_log(text, source="model log"):
             sweeps[kind].append((measure.parse_number(axis, where), measure.parse_number(value, where)))
         elif line.strip() and "$finish" not in line:
             raise measure.MeasureError(f"{where}: unexpected line {line!r}")
-    for kind, count in (("code", measure.CODES), ("temp", 34), ("supply", 10)):
+    for kind, count in (("code", measure.CODES), ("temp", 34), ("supply", 10), ("tc", measure.CODES)):
         if len(sweeps[kind]) != count:
             raise measure.MeasureError(f"{source}: {len(sweeps[kind])} {kind} points, expected {count}")
     return sweeps
@@ -79,10 +79,13 @@ def main():
     temps, vbes, _, temp_vrefs = model.read_columns(work / "model_temp.txt", 4)
     bench.simulate_checked(work, "supply", bench.compose("model_supply.sp"), ECHO)
     vdds, supply_vrefs = model.read_columns(work / "model_supply.txt", 2)
+    bench.simulate_checked(work, "tccodes", bench.compose("tccodes.sp", f".param gain_code={REFERENCE_CODE}"), ECHO)
+    tc_vrefs = measure.read_code_table(work / "tccodes.txt")
 
     # Fit the model from those runs alone
     params = model.fit_model(codes, code_vrefs, temps, vbes, temp_vrefs,
                              REFERENCE_CODE, vdds, supply_vrefs, vdd0)
+    params.update(model.fit_tc(params, codes, tc_vrefs, REFERENCE_CODE, temp_c, vdd0))
     for name in ORDER:
         print(f"model: {name} {params[name]:.6g}", flush=True)
 
@@ -97,6 +100,7 @@ def main():
     measure.print_figure("line_err_mv", model.line_error_mv(codes, code_vrefs))
     measure.print_figure("temp_err_mv", largest_error_mv(temps, temp_vrefs, sweeps["temp"], "temperatures"))
     measure.print_figure("supply_err_mv", largest_error_mv(vdds, supply_vrefs, sweeps["supply"], "supplies"))
+    measure.print_figure("tc_err_mv", largest_error_mv(codes, tc_vrefs, sweeps["tc"], "TC codes"))
     return 0
 
 

@@ -11,6 +11,8 @@ module model_tb #(
     parameter real TNF    = 0.0,
     parameter real RTOT   = 0.0,
     parameter real RB     = 0.0,
+    parameter real TCR0   = 0.0,
+    parameter real NRATIO = 0.0,
     parameter real KVDD   = 0.0,
     parameter real VDD0   = 0.0,
     parameter real TEMP   = 0.0,
@@ -22,16 +24,18 @@ module model_tb #(
     real        offset;
     real        vref;
     logic [4:0] code;
+    logic [4:0] tccode;
 
     heron_trim_model #(
         .VG0(VG0), .VBE0(VBE0), .ETA(ETA), .VPTAT0(VPTAT0), .TNF(TNF),
-        .RTOT(RTOT), .RB(RB), .KVDD(KVDD), .VDD0(VDD0)
+        .RTOT(RTOT), .RB(RB), .TCR0(TCR0), .NRATIO(NRATIO), .KVDD(KVDD), .VDD0(VDD0)
     ) model (
-        .temp_c(temp_c), .vdd(vdd), .code(code), .tccode(5'd16), .offset(offset), .vref(vref)
+        .temp_c(temp_c), .vdd(vdd), .code(code), .tccode(tccode), .offset(offset), .vref(vref)
     );
 
     initial begin
         offset = 0.0;
+        tccode = 5'd16;
 
         // Sweep the codes at the corner's temperature and supply
         temp_c = TEMP;
@@ -53,6 +57,13 @@ module model_tb #(
         for (int step = 0; step <= 9; step++) begin
             vdd = 2.7 + 0.1 * step;
             #1 $display("supply %.3f %.9f", vdd, vref);
+        end
+
+        // Sweep the TC codes at the reference code
+        vdd = VDD0;
+        for (int step = 0; step < 32; step++) begin
+            tccode = step[4:0];
+            #1 $display("tc %0d %.9f", step, vref);
         end
         $finish;
     end

@@ -134,13 +134,16 @@ class WholeFitTest(unittest.TestCase):
     def test_icarus_model_matches_equation(self):
         print("model: Icarus run of the SystemVerilog model against its equation", flush=True)
         with tempfile.TemporaryDirectory() as work:
-            sweeps = model_bench.run_model(pathlib.Path(work), PARAMS, 27.0)
+            sweeps = model_bench.run_model(pathlib.Path(work), TAPS, 27.0)
         for code, value in sweeps["code"]:
             self.assertAlmostEqual(value, model.model_vref(PARAMS, 27.0, 3.3, code), places=8)
         for temp, value in sweeps["temp"]:
             self.assertAlmostEqual(value, model.model_vref(PARAMS, temp, 3.3, 16), places=8)
         for vdd, value in sweeps["supply"]:
             self.assertAlmostEqual(value, model.model_vref(PARAMS, 27.0, vdd, 16), places=8)
+        self.assertEqual([code for code, _ in sweeps["tc"]], CODES)
+        for code, value in sweeps["tc"]:
+            self.assertAlmostEqual(value, model.model_vref(TAPS, 27.0, 3.3, 16, code), places=8)
 
 
 class TapFitTest(unittest.TestCase):
@@ -245,6 +248,13 @@ class BenchReadTest(unittest.TestCase):
 
     def test_model_log_short_fails(self):
         text = "\n".join(f"code {code} 1.2" for code in range(31))
+        with self.assertRaises(measure.MeasureError):
+            model_bench.parse_model_log(text)
+
+    def test_model_log_without_tc_sweep_fails(self):
+        text = "\n".join([f"code {code} 1.2" for code in range(32)]
+                         + [f"temp {-40 + 5 * step} 1.2" for step in range(34)]
+                         + [f"supply {2.7 + 0.1 * step:.1f} 1.2" for step in range(10)])
         with self.assertRaises(measure.MeasureError):
             model_bench.parse_model_log(text)
 
