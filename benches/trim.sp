@@ -35,21 +35,20 @@ Actl [clk_d rst_d start_d low_d cmp_d high_d low_d low_d low_d low_d low_d low_d
 + fuse9_d fuse8_d fuse7_d fuse6_d fuse5_d fuse4_d fuse3_d fuse2_d fuse1_d fuse0_d done_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"] delay=0.1n
 
-* Drive the trim pins at VDDD through 1 kOhm
-Aout [code4_d code3_d code2_d code1_d code0_d done_d] [drv4 drv3 drv2 drv1 drv0 done] logic_out
+* Drive both sets of trim pins at VDDD through 1 kOhm
+Aout [code4_d code3_d code2_d code1_d code0_d tccode4_d tccode3_d tccode2_d tccode1_d tccode0_d done_d]
++ [drv4 drv3 drv2 drv1 drv0 tcdrv4 tcdrv3 tcdrv2 tcdrv1 tcdrv0 done] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=10n t_fall=10n
 R4 drv4 trim4 1k
 R3 drv3 trim3 1k
 R2 drv2 trim2 1k
 R1 drv1 trim1 1k
 R0 drv0 trim0 1k
-
-* Hold the TC code at 16
-Rk4 vddd tctrim4 1k
-Rk3 0 tctrim3 1k
-Rk2 0 tctrim2 1k
-Rk1 0 tctrim1 1k
-Rk0 0 tctrim0 1k
+Rtc4 tcdrv4 tctrim4 1k
+Rtc3 tcdrv3 tctrim3 1k
+Rtc2 tcdrv2 tctrim2 1k
+Rtc1 tcdrv1 tctrim1 1k
+Rtc0 tcdrv0 tctrim0 1k
 
 .options method=gear reltol=1e-4
 .save v(vref) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
