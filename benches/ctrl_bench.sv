@@ -10,10 +10,6 @@ module ctrl_bench;
     localparam int  HOLD         = 4;
     localparam int  MID          = 16;
 
-    // TC threshold of the bench, half a TC step above TC code 16 at code 16
-    // Each case shifts VREF by an offset, so the value only has to fall between two TC codes.
-    localparam real TC_THRESHOLD = 1.1963;
-
     // The tester's compare lags VREF by a little over a clock, so that it changes between
     // clock edges.
     localparam real CMP_DELAY = 137.0;
@@ -33,6 +29,10 @@ module ctrl_bench;
     real        vdd = 3.3;
     real        offset = 0.0;
     real        threshold = THRESHOLD;
+
+    // TC threshold of the bench, set from the model's table
+    // Each case shifts VREF by an offset, so the value only has to fall between two TC codes.
+    real        tc_threshold;
     real        vref;
 
     logic [4:0] probe_code = 5'd0;
@@ -107,7 +107,7 @@ module ctrl_bench;
     // Offset that puts the threshold half a step above the target code
     function automatic real offset_for(input bit tc, input int target, input int other);
         real limit;
-        limit = tc ? TC_THRESHOLD : THRESHOLD;
+        limit = tc ? tc_threshold : THRESHOLD;
         if (target == 31)
             return limit - vref_at(tc, 31, other) - (vref_at(tc, 31, other) - vref_at(tc, 30, other)) / 2.0;
         return limit - (vref_at(tc, target, other) + vref_at(tc, target + 1, other)) / 2.0;
@@ -116,7 +116,7 @@ module ctrl_bench;
     // Offset that puts every code of a search above its threshold
     function automatic real offset_none_below(input bit tc, input int other);
         real limit;
-        limit = tc ? TC_THRESHOLD : THRESHOLD;
+        limit = tc ? tc_threshold : THRESHOLD;
         return limit - vref_at(tc, 0, other) + (vref_at(tc, 1, other) - vref_at(tc, 0, other)) / 2.0;
     endfunction
 
@@ -190,7 +190,7 @@ module ctrl_bench;
         other      = tc ? 5'(MID) : tccode_expected();
         other_fuse = tc ? fuse_expected[4:0] : fuse_expected[9:5];
         offset     = shift;
-        threshold  = tc ? TC_THRESHOLD : THRESHOLD;
+        threshold  = tc ? tc_threshold : THRESHOLD;
         trial      = 5'b10000;
         for (step = 0; step < 5; step++) begin
             trials[step] = trial;
@@ -392,6 +392,9 @@ module ctrl_bench;
                  level[MID][0], level[MID][31]);
         $display("model: VREF %0.5f V at TC code 0, %0.5f V at TC code 31, code 16",
                  level[0][MID], level[31][MID]);
+
+        // Put the TC threshold half a TC step above TC code 16 at code 16
+        tc_threshold = (level[MID][MID] + level[MID + 1][MID]) / 2.0;
 
         // Reset with the fuses at a power-up value
         #4 rst_n = 1'b0;

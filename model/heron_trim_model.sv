@@ -5,22 +5,22 @@
 // Defaults are the model bench's fit at tt, which overrides them with its own.
 module heron_trim_model #(
     // Core terms at T0 and TC code 16, and NF's temperature coefficient
-    parameter real VG0    = 1.0532,
-    parameter real VBE0   = 0.65286,
-    parameter real ETA    = 1.4197,
-    parameter real VPTAT0 = 0.38958,
+    parameter real VG0    = 1.05325,
+    parameter real VBE0   = 0.652952,
+    parameter real ETA    = 1.41872,
+    parameter real VPTAT0 = 0.393665,
     parameter real TNF    = 1.5e-4,
 
     // Divider in string units, RTOT in all and RB + 31 - code below the tap
-    parameter real RTOT   = 544.56,
-    parameter real RB     = 459.92,
+    parameter real RTOT   = 552.351,
+    parameter real RB     = 464.904,
 
     // Collector-load taps: fixed part of each sense resistance in tap units, and Q2's area over Q1's
-    parameter real TCR0   = 470.0,
+    parameter real TCR0   = 459.667,
     parameter real NRATIO = 8.0,
 
     // Supply term about VDD0
-    parameter real KVDD   = -4.91e-5,
+    parameter real KVDD   = -3.51e-5,
     parameter real VDD0   = 3.3
 ) (
     input  real        temp_c,
