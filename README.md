@@ -3,39 +3,44 @@
 heron-trim is a trimmed 1.200 V bandgap reference for IHP SG13G2, delivered as a hard macro for a
 power-management chip whose regulators all regulate against it. A Brokaw cell of npn13G2
 transistors sets the base voltage, a divider with a 32-tap string scales it to 1.200 V, and a
-unity-gain buffer drives VREF into 100 pF. A 5-bit trim with a 2.5 mV step is set in production by a
-binary search of five compare steps against the tester's compare bit. The macro runs from 2.7 to
-3.6 V (VDD), takes its trim code at 1.2 V logic levels (VDDD), and works from -40 to 125 C.
+unity-gain buffer drives VREF into 100 pF. A 5-bit gain trim with a 2.5 mV step is set in
+production by a binary search of five compare steps against the tester's compare bit. A second
+5-bit trim sets the TC: it moves the error amplifier's inputs along taps of the two collector
+loads, which scales the PTAT term by about 0.45% a step, and it is searched at 27 C in the same
+insertion, ahead of the gain search. The macro runs from 2.7 to 3.6 V (VDD), takes both codes at
+1.2 V logic levels (VDDD), and works from -40 to 125 C. Both codes read 16 while VDDD is absent.
 
 The selected tap of the string connects to the bases through a tree of transmission gates, so the
-switches carry only base current and their resistance stays out of the divider ratio. The trim
-string, its tap tree and the divider around it are drawn as one array, and every bench of the
-macro simulates that array as extracted from its layout.
+switches carry only base current and their resistance stays out of the divider ratio. A replica of
+Q1 returns the bases' current to VB, so that the divider carries almost none of it. The TC taps
+feed MOS gates through PMOS trees, so their switches carry no current at all. The trim string, its
+tap tree and the divider around it are drawn as one array, and every bench of the macro simulates
+that array as extracted from its layout.
 
 ## Block diagram
 
 ```
- VDD ─┬────────────┬───────────────────┬─────────────────────┐
-      │            │                   │                     │
- ┌────┴────┐  ┌────┴────────┐  C1, C2 ┌┴───────────┐  VCORE  ┌┴──────────┐
- │ startup ├─►│ brokaw_core ├────────►│ error_amp  ├────┬───►│  buffer   ├──► VREF
- └──▲──┬───┘  │ Q1 32 units │         │ two-stage  │    │    │ two-stage │    100 pF
-    │  │ kick │ Q2 256 units│         │ Miller     │    │    │ Miller    │
-    │  └─────►│ R1 R2 loads ├─IB_EA──►└────────────┘    │    └─────▲─────┘
-    │ SENSE   │ hv cascodes ├─IB_BUF──────────────────────────────┘
-    └─────────┤ bias leg Q3 │                           │
-              └──────▲──────┘                           │
-                     │ VB (bases)                       │
-              ┌──────┴──────────────────────────────────┴──┐
-              │ trim_array (drawn): RT, 32-tap string, RB   │
-              │ five-level transmission-gate tap tree       │
-              └──────▲──────────────────────────────────────┘
-                     │ T4..T0, TB4..TB0 (VDD levels)
-              ┌──────┴──────┐
- TRIM4..0 ───►│ level_shift │
-              └─────────────┘
- trim_ctrl (SystemVerilog, 1.2 V logic) runs the search against the tester's compare bit,
- drives TRIM4..0 and leaves the code on its fuse pins
+ VDD ─┬────────────┬─────────────────────────────────┬─────────────────────┐
+      │            │                                 │                     │
+ ┌────┴────┐  ┌────┴────────┐ C1, C2 ┌──────────┐ S1,S2┌┴───────────┐ VCORE ┌┴──────────┐
+ │ startup ├─►│ brokaw_core ├───────►│ tc_trim  ├─────►│ error_amp  ├──┬───►│  buffer   ├──► VREF
+ └──▲──┬───┘  │ Q1 32 units │        │ tapped   │      │ two-stage  │  │    │ two-stage │    100 pF
+    │  │ kick │ Q2 256 units│        │ loads,   │      │ Miller     │  │    │ Miller    │
+    │  └─────►│ R1 R2       │        │ PMOS     │      └─────▲──────┘  │    └─────▲─────┘
+    │ SENSE   │ hv cascodes ├─IB_EA──┼──trees   ├────────────┘         │          │
+    └─────────┤ bias leg Q3 ├─IB_BUF─┼──────────┼───────────────────────┼──────────┘
+              │ base replica│        └────▲─────┘                       │
+              └──────▲──────┘             │ U4..U0, UB4..UB0            │
+                     │ VB (bases)         │                             │
+              ┌──────┴────────────────────┼─────────────────────────────┴──┐
+              │ trim_array (drawn): RT, 32-tap string, RB, tap tree        │
+              └──────▲────────────────────┼────────────────────────────────┘
+                     │ T4..T0, TB4..TB0   │ (VDD levels)
+              ┌──────┴────────────────────┴──┐
+ TRIM4..0 ───►│ level_shift, ten bits        │◄─── TCTRIM4..0
+              └──────────────────────────────┘
+ trim_ctrl (SystemVerilog, 1.2 V logic) runs both searches against the tester's compare bit,
+ drives TRIM4..0 and TCTRIM4..0 and leaves both codes on its fuse pins
 ```
 
 ## Results

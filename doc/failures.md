@@ -148,3 +148,47 @@ With the new start synchroniser reset low, a start held high through reset looke
 edge once reset ended. The search then ran over the programmed code and changed the fuse pins
 during the read-back step. The synchroniser now resets high, and ctrl_bench holds start high
 through a reset and fails if any output moves.
+
+## Replica current with the wrong temperature law
+The first base-current replica took 1 uA from the bias mirror and held its collector current with
+an NMOS follower driving its base. The bias mirror's current follows (VB - VBE3)/R3 and rises 2.5
+times from -40 to 125 C, while the legs' PTAT current rises 1.7 times, so the copy that VB needed
+ran from 47 to 30 times the replica's base current. The divider still carried +7 to -28 nA at tt
+(scratch ngspice sweep, schematic). The replica now takes its current from QX, four units with
+Q1's base and emitter, so it carries exactly Q1's density at every temperature. The needed ratio
+is then flat within 0.5% over temperature at tt and within 2.3% between tt, ss and ff.
+
+## Replica VCE above the npn13G2 limit
+The follower held the replica's collector one VGS above its base, so its VCE was a VBE plus a VGS,
+1.46 V at tt and -40 C, above the 1.4 V that the architecture allows. Its base current also
+followed that higher VCE, whose avalanche gain lowers it at cold. In the stacked form the replica
+QR sits above QX, whose collector has an NMOS cascode on VCAS like Q1's, and QR's collector load is
+a PMOS diode at the base diode's current density. QR's VCE is then close to its own VBE (0.71 to
+0.56 V at tt against Q1's 0.76 to 0.58 V) and QX's tracks Q1's.
+
+## Base-current mirror off by a factor of three
+MPD was a single 0.3 um finger and MPM one 9.9 um wide device, 33 times its width. In weak
+inversion the narrow finger's threshold sits higher, and MPM returned 8.4 nA where 27.5 nA was
+expected at -40 C. Both devices are now made of fingers of the same size.
+
+## VREF 2.4 mV high for 20 us after power-up
+With 4 um2 fingers, MPD and MPM put about 0.3 pF on the replica's base node. The ramp leaves that
+node near VDD, and only QR's base current of a few nA pulls it down, so the mirror stayed off until
+about 25 us and the settling time at tt rose from 14.8 to 26.0 us (startup bench at tt). The
+fingers are now 0.6u/2u, and the mirror current reaches 64 of its 73 nA by 12 us.
+
+## Cascode-bias margin at the top TC code
+The cascode bias stepped 1.5 times the bias leg's emitter voltage, which left XMPCAS 41 mV above
+saturation at ss, 125 C and 2.7 V. TC code 31 lifts VB by about 27 mV and VCAS with it. The step is
+now 1.2 times, and XMPCAS keeps 127 mV at that corner at code 31 (scratch ngspice run, schematic).
+Q1's VCE falls by about 0.1 V, to 0.57 V there.
+
+## Slow DC solutions
+Every DC point of the whole macro takes about 500 Newton iterations, because Newton fails within
+its limit and ngspice falls back to gmin stepping. A TC-code step takes about 1700. With the error
+amplifier, buffer, divider, tap trees and level shifter replaced by ideal parts, a point takes 16
+iterations. Adding the start-up alone brings back the fallback, and the fallback goes away when the
+start-up's release node has a 100 kOhm path to VSS, which the start-up cannot have. A single
+160 um pull-up in place of the four 40 um devices halves the count but does not cure it. No fix is
+in the design yet, so the TC-code sweep takes about 10 minutes at tt and the benches that need it
+are kept short.
