@@ -37,12 +37,14 @@ def summary(values):
     }
 
 
-def run_signoff(config, benches, corners, out, jobs, samples=None, reuse=False):
+def run_signoff(config, benches, corners, out, jobs, samples=None, reuse=False, at=None):
     """Run signoff sim, or read the output that an earlier run left in out."""
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners),
                "-j", str(jobs), "--out", str(out)]
     if samples is not None:
         command += ["--samples", str(samples)]
+    if at is not None:
+        command += ["--at", at]
     saved = pathlib.Path(out) / "records_stdout.txt"
     if reuse:
         print(f"records: reading {saved}", flush=True)
@@ -151,6 +153,7 @@ def command_crossings(args):
 
 
 def sample_row(folder):
+    """Figures of one sample of the five-step tc bench."""
     codes = measure.read_code_table(folder / "codes.txt")
     figures = measure.figures_from_log((folder / "command.log").read_text(errors="replace"),
                                str(folder / "command.log"))
@@ -160,68 +163,110 @@ def sample_row(folder):
             "vref_trimmed": codes[code], "tc_ppm": tc_ppm}
 
 
+def two_trim_row(folder):
+    """Figures of one sample of the tc2 bench."""
+    figures = measure.figures_from_log((folder / "command.log").read_text(errors="replace"),
+                               str(folder / "command.log"))
+    names = ("tc_code", "code", "tc_ppm", "band_mv", "zero_slope_c")
+    return dict(zip(names, measure.require(figures, *names)))
+
+
 def sample_number(folder):
     return int(folder.name.rsplit("_", 1)[1])
 
 
-def mismatch_rows(spec):
-    folders = sorted(spec.glob("tc/tt*_sample_*"), key=sample_number)
+def mismatch_rows(spec, pattern="tc/tt*_sample_*", reader=sample_row):
+    folders = sorted(spec.glob(pattern), key=sample_number)
     if not folders:
-        raise measure.MeasureError(f"{spec}: no mismatch samples")
+        raise measure.MeasureError(f"{spec}: no mismatch samples match {pattern}")
     rows = []
     for folder in folders:
         try:
-            rows.append((sample_number(folder), sample_row(folder), ""))
+            rows.append((sample_number(folder), reader(folder), ""))
         except (measure.MeasureError, OSError) as error:
             rows.append((sample_number(folder), None, str(error)))
     return rows
 
 
-def command_mismatch(args):
-    out = ROOT / "build" / "mismatch"
-    command, run_revision, lines = run_signoff("signoff/heron_trim.toml", ["tc"], ["tt"], out,
-                                               args.jobs, samples=args.samples, reuse=args.reuse)
-    rows = mismatch_rows(out / "spec")
+def summary_lines(rows, columns):
     good = [row for _, row, _ in rows if row]
-    failed = [(number, reason) for number, row, reason in rows if not row]
+    lines = ["| Figure | Mean | Sigma | Least | Greatest |", "|---|---|---|---|---|"]
+    if len(good) < 2:
+        return ["Fewer than two samples gave figures, so there is no summary."]
+    for key, title, digits in columns:
+        stats = summary([row[key] for row in good])
+        lines.append(f"| {title} | " + " | ".join(f"{stats[name]:.{digits}f}" for name in
+                                                  ("mean", "sigma", "least", "greatest")) + " |")
+    return lines
 
-    columns = [("vref0", "VREF at code 0 (V)", 5), ("vref16", "VREF at code 16 (V)", 5),
-               ("vref31", "VREF at code 31 (V)", 5), ("code", "searched code", 3),
-               ("vref_trimmed", "VREF after the search (V)", 5), ("tc_ppm", "box TC (ppm/C)", 3)]
-    text = ["# Mismatch record", "",
-            f"The tc bench was run on {len(rows)} mismatch samples at tt with the fixed seeds "
-            "of signoff. For each sample it sweeps the 32 codes at 27 C, applies the "
-            "controller's search rule, and sweeps -40 to 125 C at the searched code. This file "
-            "is written by `make mismatch` (scripts/records.py), and every figure below comes "
-            f"from that run on revision {run_revision}.", "",
-            f"    {' '.join(command)}", "", netlist_note(lines), "", "## Summary", "",
-            "| Figure | Mean | Sigma | Least | Greatest |", "|---|---|---|---|---|"]
-    if len(good) >= 2:
-        for key, title, digits in columns:
-            stats = summary([row[key] for row in good])
-            text.append(f"| {title} | " + " | ".join(f"{stats[name]:.{digits}f}" for name in
-                                                     ("mean", "sigma", "least", "greatest")) + " |")
-        tc = summary([row["tc_ppm"] for row in good])
-        bound = tc["mean"] + 3 * tc["sigma"]
-        verdict = "within" if bound <= 60 else "above"
-        text += ["", f"Mean plus three sigma of the TC is {bound:.1f} ppm/C, {verdict} the "
-                 "specification's 60 ppm/C. The worst sample is "
-                 f"{tc['greatest']:.1f} ppm/C.", ""]
-    else:
-        text += ["", "Fewer than two samples gave figures, so there is no summary.", ""]
+
+def sample_lines(rows, columns):
+    lines = []
+    failed = [(number, reason) for number, row, reason in rows if not row]
     if failed:
-        text += ["## Samples without figures", ""]
-        text += [f"- sample {number}: {reason}" for number, reason in failed]
-        text.append("")
-    text += ["## Samples", "", "| Sample | " + " | ".join(title for _, title, _ in columns) + " |",
-             "|---|" + "---|" * len(columns)]
+        lines += ["Samples without figures:", ""]
+        lines += [f"- sample {number}: {reason}" for number, reason in failed]
+        lines.append("")
+    lines += ["| Sample | " + " | ".join(title for _, title, _ in columns) + " |",
+              "|---|" + "---|" * len(columns)]
     for number, row, _ in rows:
         if row:
-            text.append(f"| {number} | " + " | ".join(
-                f"{row[key]:.{digits}f}" if key != "code" else str(row[key])
+            lines.append(f"| {number} | " + " | ".join(
+                f"{row[key]:.{digits}f}" if digits else str(int(row[key]))
                 for key, _, digits in columns) + " |")
+    return lines
+
+
+TWO_TRIM_COLUMNS = [("tc_code", "TC code", 0), ("code", "gain code", 0),
+                    ("tc_ppm", "box TC (ppm/C)", 2), ("band_mv", "VREF band (mV)", 3),
+                    ("zero_slope_c", "zero-slope temperature (C)", 1)]
+FIVE_STEP_COLUMNS = [("code", "searched code", 0), ("vref_trimmed", "VREF after the search (V)", 5),
+                     ("tc_ppm", "box TC (ppm/C)", 2)]
+
+
+def command_mismatch(args):
+    out = ROOT / "build" / "mismatch"
+    two_command, run_revision, two_lines = run_signoff(
+        "signoff/heron_trim.toml", ["tc2"], ["tt"], out / "two_trims", args.jobs,
+        samples=args.samples, reuse=args.reuse)
+    five_command, _, five_lines = run_signoff(
+        "signoff/heron_trim.toml", ["tc"], ["ss_cold", "ff_hot"], out / "five_step", args.jobs,
+        samples=args.corner_samples, reuse=args.reuse, at="temp=27")
+
+    two_rows = mismatch_rows(out / "two_trims" / "spec", "tc2/tt*_sample_*", two_trim_row)
+    five_rows = {corner: mismatch_rows(out / "five_step" / "spec", f"tc/{corner}*_sample_*", sample_row)
+                 for corner in ("ss_cold", "ff_hot")}
+
+    text = ["# Mismatch record", "",
+            f"The tc2 bench was run on {len(two_rows)} mismatch samples at tt with the fixed seeds "
+            "of signoff. For each sample it searches the TC code against V_TC at gain code 16, "
+            "searches the gain code at that TC code, and sweeps -40 to 125 C at both codes. The "
+            "five-step tc bench, gain search alone with the TC code at 16, was run on "
+            f"{args.corner_samples} samples at ss and at ff, each at 27 C and its corner's supply. "
+            "This file is written by `make mismatch` (scripts/records.py), and every figure below "
+            f"comes from those runs on revision {run_revision}.", "",
+            f"    {' '.join(two_command)}", f"    {' '.join(five_command)}", "",
+            netlist_note(two_lines), "", "## After both trims, tt", ""]
+    text += summary_lines(two_rows, TWO_TRIM_COLUMNS[2:])
+    good = [row for _, row, _ in two_rows if row]
+    if good:
+        worst = max(row["tc_ppm"] for row in good)
+        band = max(row["band_mv"] for row in good)
+        text += ["", f"The worst sample has a box TC of {worst:.2f} ppm/C against the project's "
+                 f"15 ppm/C, and the widest band is {band:.3f} mV against 3.6 mV.", ""]
+    text += sample_lines(two_rows, TWO_TRIM_COLUMNS)
+    for corner, rows in five_rows.items():
+        text += ["", f"## Gain trim alone, {corner} process and supply at 27 C", ""]
+        text += summary_lines(rows, FIVE_STEP_COLUMNS[1:])
+        good = [row for _, row, _ in rows if row]
+        if good:
+            over = sum(1 for row in good if row["tc_ppm"] > 60)
+            text += ["", f"{over} of {len(good)} samples exceed the specification's 60 ppm/C with "
+                     "the gain trim alone.", ""]
+        text += sample_lines(rows, FIVE_STEP_COLUMNS)
     pathlib.Path(args.output).write_text("\n".join(text).rstrip() + "\n")
     print(f"records: wrote {args.output}", flush=True)
+    failed = [number for rows in [two_rows, *five_rows.values()] for number, row, _ in rows if not row]
     return 1 if failed else 0
 
 
@@ -235,10 +280,12 @@ def main(argv=None):
     crossings.add_argument("--output", default=str(ROOT / "doc" / "crossings.md"))
     crossings.set_defaults(run=command_crossings)
 
-    mismatch = commands.add_parser("mismatch", help="searched code and TC over mismatch")
+    mismatch = commands.add_parser("mismatch", help="TC after both trims, and after the gain trim alone, over mismatch")
     mismatch.add_argument("--jobs", type=int, default=4)
     mismatch.add_argument("--reuse", action="store_true", help="write the record from the last run")
-    mismatch.add_argument("--samples", type=int, default=100)
+    mismatch.add_argument("--samples", type=int, default=100, help="tc2 samples at tt")
+    mismatch.add_argument("--corner-samples", type=int, default=10,
+                          help="five-step tc samples at ss_cold and at ff_hot")
     mismatch.add_argument("--output", default=str(ROOT / "doc" / "mismatch.md"))
     mismatch.set_defaults(run=command_mismatch)
 

@@ -113,6 +113,26 @@ class MismatchRowsTest(unittest.TestCase):
         self.assertIsNone(rows[1][1])
         self.assertIn("same value", rows[1][2])
 
+    def two_trim_sample(self, number, log):
+        folder = self.spec / "tc2" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(log)
+
+    def test_two_trim_samples(self):
+        self.two_trim_sample(7, "tc_code = 9\ncode = 21\ntc_ppm = 12.5\nband_mv = 2.25\nzero_slope_c = 38.5\n")
+        self.two_trim_sample(3, "tc_code = 20\ncode = 11\ntc_ppm = 4.75\nband_mv = 1.5\nzero_slope_c = 47\n")
+        rows = records.mismatch_rows(self.spec, "tc2/tt*_sample_*", records.two_trim_row)
+        self.assertEqual([number for number, _, _ in rows], [3, 7])
+        self.assertEqual(rows[0][1], {"tc_code": 20, "code": 11, "tc_ppm": 4.75, "band_mv": 1.5,
+                                      "zero_slope_c": 47})
+        self.assertEqual(rows[1][1]["band_mv"], 2.25)
+
+    def test_two_trim_sample_without_band_is_listed(self):
+        self.two_trim_sample(1, "tc_code = 9\ncode = 21\ntc_ppm = 12.5\nzero_slope_c = 38.5\n")
+        rows = records.mismatch_rows(self.spec, "tc2/tt*_sample_*", records.two_trim_row)
+        self.assertIsNone(rows[0][1])
+        self.assertIn("band_mv", rows[0][2])
+
     def test_no_samples_fails(self):
         with self.assertRaises(measure.MeasureError):
             records.mismatch_rows(self.spec)
