@@ -9,8 +9,10 @@ import sys
 CODES = 32
 BITS = 5
 THRESHOLD = 1.20125
+V_TC = 1.1945
 TARGET = 1.200
 NOMINAL_TEMP = 27.0
+REPEAT_TOLERANCE = 1e-4
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 NOT_FINITE = re.compile(r"[+-]?(?:nan|inf|infinity)", re.I)
@@ -200,15 +202,23 @@ def search_code(vref_by_code, threshold=THRESHOLD):
     return code
 
 
-def dac_figures(vref_by_code):
+def code_steps(vref_by_code):
     values = check_codes(vref_by_code)
-    steps = [values[code + 1] - values[code] for code in range(CODES - 1)]
+    return values, [values[code + 1] - values[code] for code in range(CODES - 1)]
+
+
+def step_min_mv(vref_by_code):
+    return 1e3 * min(code_steps(vref_by_code)[1])
+
+
+def dac_figures(vref_by_code):
+    values, steps = code_steps(vref_by_code)
     mean_step = (values[-1] - values[0]) / (CODES - 1)
     if mean_step == 0:
         raise MeasureError("VREF(31) equals VREF(0), so the DNL is undefined")
     return {
         "step_mv": 1e3 * mean_step,
-        "step_min_mv": 1e3 * min(steps),
+        "step_min_mv": step_min_mv(values),
         "dnl_max_lsb": max(abs(step / mean_step - 1) for step in steps),
         "span_margin_mv": min(1e3 * (TARGET - values[0]), 1e3 * (values[-1] - TARGET)),
     }
@@ -223,15 +233,24 @@ def paired(first, second, convert, names):
     return left, right
 
 
-def box_tc_ppm(temps_c, vrefs, vnom=None):
+def temperature_key(temp):
+    return round(temp, 6)
+
+
+def temperature_sweep(temps_c, vrefs, what, count=2):
+    """Temperatures and VREF, finite, with at least count distinct temperatures."""
     temps, values = paired(temps_c, vrefs, float, ("temperatures", "values"))
-    if len(temps) < 2:
-        raise MeasureError("box TC needs at least two temperatures")
     if not all(math.isfinite(value) for value in temps + values):
         raise MeasureError("TC table holds a value that is not finite")
+    distinct = len({temperature_key(temp) for temp in temps})
+    if distinct < count:
+        raise MeasureError(f"{what} needs at least {count} distinct temperatures, got {distinct}")
+    return temps, values
+
+
+def box_tc_ppm(temps_c, vrefs, vnom=None):
+    temps, values = temperature_sweep(temps_c, vrefs, "box TC")
     span = max(temps) - min(temps)
-    if span <= 0:
-        raise MeasureError("box TC needs two distinct temperatures")
 
     if vnom is None:
         nominal = [value for temp, value in zip(temps, values) if abs(temp - NOMINAL_TEMP) < 1e-6]
@@ -239,6 +258,46 @@ def box_tc_ppm(temps_c, vrefs, vnom=None):
     if not (math.isfinite(vnom) and vnom > 0):
         raise MeasureError(f"nominal VREF must be positive, got {vnom:g}")
     return (max(values) - min(values)) / (vnom * span) * 1e6
+
+
+def band_mv(temps_c, vrefs, target=TARGET):
+    """Largest |VREF - target| over a temperature sweep, in mV."""
+    _, values = temperature_sweep(temps_c, vrefs, "VREF band")
+    if not math.isfinite(target):
+        raise MeasureError("band target is not finite")
+    return 1e3 * max(abs(value - target) for value in values)
+
+
+def merged_sweep(temps_c, vrefs, what, count):
+    """The sweep in rising temperature, with a point that two half sweeps share taken once."""
+    temps, values = temperature_sweep(temps_c, vrefs, what, count)
+    points = {}
+    for temp, value in sorted(zip(temps, values)):
+        points.setdefault(temperature_key(temp), []).append(value)
+
+    # Refuse a repeat that disagrees, since one half then settled elsewhere
+    for temp, repeats in points.items():
+        if max(repeats) - min(repeats) > REPEAT_TOLERANCE:
+            raise MeasureError(f"{len(repeats)} values at {temp:g} C differ by "
+                               f"{1e3 * (max(repeats) - min(repeats)):.3g} mV")
+    return list(points), [sum(repeats) / len(repeats) for repeats in points.values()]
+
+
+def zero_slope_c(temps_c, vrefs):
+    """Temperature of VREF's maximum, from a parabola through the highest point and its neighbours."""
+    temps, values = merged_sweep(temps_c, vrefs, "zero-slope temperature", 3)
+    top = values.index(max(values))
+    if top in (0, len(values) - 1):
+        return temps[top]
+
+    # Vertex of the parabola through three unequally spaced points
+    # The top is the first maximum, so its left neighbour is lower and the denominator is positive.
+    (left, middle, right) = temps[top - 1:top + 2]
+    (value_left, value_middle, value_right) = values[top - 1:top + 2]
+    numerator = ((middle - left) ** 2 * (value_middle - value_right)
+                 - (middle - right) ** 2 * (value_middle - value_left))
+    denominator = (middle - left) * (value_middle - value_right) - (middle - right) * (value_middle - value_left)
+    return middle - 0.5 * numerator / denominator
 
 
 def read_tc_table(path):

@@ -216,6 +216,130 @@ class TcTest(unittest.TestCase):
             measure.box_tc_ppm([-40, 125], [1.2, 1.3], vnom=0)
 
 
+class TcSearchTest(unittest.TestCase):
+    """TC code tables with 1.7 mV steps from 1.1676 V."""
+
+    def test_threshold_sets_the_code(self):
+        # A 0.9 mV step at code 3 lowers every later code by 0.8 mV
+        values = measure.read_code_table(case("tccodes_step_early.txt"))
+        self.assertEqual(measure.search_code(values, measure.V_TC), 16)
+        self.assertEqual(measure.search_code(values), 20)
+
+    def test_crossed_taps(self):
+        values = measure.read_code_table(case("tccodes_crossed.txt"))
+        self.assertEqual(measure.search_code(values, measure.V_TC), 15)
+        self.assertEqual(measure.search_code(values, 1.20125), 19)
+
+
+class StepTest(unittest.TestCase):
+
+    def test_smallest_step_in_both_orders(self):
+        # 0.9 and 1.2 mV steps at codes 3 and 25, in either order
+        for name in ("tccodes_step_early.txt", "tccodes_step_late.txt"):
+            with self.subTest(name=name):
+                values = measure.read_code_table(case(name))
+                self.assertAlmostEqual(measure.step_min_mv(values), 0.9, places=6)
+
+    def test_crossed_taps_step_back(self):
+        values = measure.read_code_table(case("tccodes_crossed.txt"))
+        self.assertAlmostEqual(measure.step_min_mv(values), -1.7, places=6)
+
+    def test_falling_table(self):
+        self.assertAlmostEqual(measure.step_min_mv(linear()[::-1]), -2.5, places=9)
+
+    def test_bad_tables_fail(self):
+        for values in (linear()[:31], linear()[:16] + [float("nan")] + linear()[17:],
+                       linear()[:12] + [linear()[11]] + linear()[13:]):
+            with self.subTest(count=len(values)), self.assertRaises(measure.MeasureError):
+                measure.step_min_mv(values)
+
+
+class BandTest(unittest.TestCase):
+
+    def test_top_above_target(self):
+        # VREF = 1.2012 - 1.5e-7 (T - 42)^2 on the TC bench's grid, highest at 41 C
+        temps, values = measure.read_tc_table(case("tc2_bow_high.txt"))
+        self.assertAlmostEqual(measure.band_mv(temps, values), 1.19985, places=4)
+
+    def test_hot_end_below_target(self):
+        # VREF = 1.1995 - 2e-7 (T - 10)^2, lowest at 125 C
+        temps, values = measure.read_tc_table(case("tc2_bow_low.txt"))
+        self.assertAlmostEqual(measure.band_mv(temps, values), 3.145, places=4)
+
+    def test_worst_end_in_both_orders(self):
+        temps = [-40, 27, 125]
+        for values, band in (([1.1980, 1.2, 1.2015], 2.0), ([1.2015, 1.2, 1.1980], 2.0),
+                             ([1.2020, 1.2, 1.1985], 2.0), ([1.1985, 1.2, 1.2020], 2.0),
+                             ([1.1990, 1.2005, 1.1995], 1.0)):
+            with self.subTest(values=values):
+                self.assertAlmostEqual(measure.band_mv(temps, values), band, places=9)
+                self.assertAlmostEqual(measure.band_mv(temps[::-1], values[::-1]), band, places=9)
+
+    def test_given_target(self):
+        self.assertAlmostEqual(measure.band_mv([-40, 125], [1.1990, 1.2015], target=1.201), 2.0, places=9)
+
+    def test_bad_inputs_fail(self):
+        bad = [([27, 27], [1.2, 1.2]), ([-40, 125], [1.2]), ([-40, 125], [1.2, float("inf")]),
+               ([-40, float("nan")], [1.2, 1.2])]
+        for temps, values in bad:
+            with self.subTest(temps=temps), self.assertRaises(measure.MeasureError):
+                measure.band_mv(temps, values)
+        with self.assertRaises(measure.MeasureError):
+            measure.band_mv([-40, 125], [1.2, 1.2], target=float("nan"))
+
+
+class ZeroSlopeTest(unittest.TestCase):
+
+    def test_top_between_grid_points(self):
+        # Tops at 42 C (hot half, 7 C grid) and 10 C (cold half, 6.7 C grid)
+        for name, top in (("tc2_bow_high.txt", 42.0), ("tc2_bow_high_reversed.txt", 42.0),
+                          ("tc2_bow_low.txt", 10.0)):
+            with self.subTest(name=name):
+                temps, values = measure.read_tc_table(case(name))
+                self.assertAlmostEqual(measure.zero_slope_c(temps, values), top, delta=0.02)
+
+    def test_top_at_either_end(self):
+        temps = [-40, 0, 27, 85, 125]
+        rising = [1.1990, 1.1995, 1.2, 1.2004, 1.2006]
+        self.assertEqual(measure.zero_slope_c(temps, rising), 125)
+        self.assertEqual(measure.zero_slope_c(temps, rising[::-1]), -40)
+
+    def test_unequal_spacing(self):
+        # VREF = 1.2 - 1e-6 (T - 30)^2 through -40, 27 and 125 alone
+        temps = [-40, 27, 125]
+        values = [1.2 - 1e-6 * (temp - 30) ** 2 for temp in temps]
+        self.assertAlmostEqual(measure.zero_slope_c(temps, values), 30.0, places=6)
+
+    def test_shared_point_taken_once(self):
+        # The same top point twice at 27 C must give the vertex of the three distinct points
+        temps = [-40, 27, 27, 125]
+        values = [1.2 - 1e-6 * (temp - 30) ** 2 for temp in temps]
+        self.assertAlmostEqual(measure.zero_slope_c(temps, values), 30.0, places=6)
+
+    def test_halves_that_disagree_fail(self):
+        temps, values = measure.read_tc_table(case("tc2_repeat_differs.txt"))
+        with self.assertRaisesRegex(measure.MeasureError, "27 C differ by 0.5 mV"):
+            measure.zero_slope_c(temps, values)
+
+    def test_bad_inputs_fail(self):
+        bad = [([-40, 125], [1.2, 1.201]), ([-40, 27, 27, 125], [1.2, 1.2, 1.2]),
+               ([-40, 27, 125], [1.2, float("nan"), 1.2])]
+        for temps, values in bad:
+            with self.subTest(temps=temps), self.assertRaises(measure.MeasureError):
+                measure.zero_slope_c(temps, values)
+        for name in ("missing.txt", "garbled.txt", "four_columns.txt", "empty.txt"):
+            with self.subTest(name=name), self.assertRaises(measure.MeasureError):
+                measure.zero_slope_c(*measure.read_tc_table(case(name)))
+
+
+class TwoTrimTableTest(unittest.TestCase):
+
+    def test_box_tc_of_bow(self):
+        # Box from 1.199498078 at 6.9 C to 1.196855 at 125 C, 1.1994422 V at 27 C
+        temps, values = measure.read_tc_table(case("tc2_bow_low.txt"))
+        self.assertAlmostEqual(measure.box_tc_ppm(temps, values), 13.3551, places=3)
+
+
 class ReaderTest(unittest.TestCase):
 
     def test_bad_code_tables_fail(self):
