@@ -100,6 +100,19 @@ def plot_tc(runs, out):
     return save(figure, out, "vref_temperature")
 
 
+def plot_two_trims(runs, out):
+    tables = [read_curves(runs / "tc2" / f"{corner}_temp_27" / "tc.txt", 1) for corner in CORNERS]
+    figure, axes = new_axes()
+    for corner, (temps, (vref,)) in zip(CORNERS, tables):
+        axes.plot(temps, vref, marker=".", label=corner)
+    axes.axhline(measure.TARGET, color="grey", linewidth=0.8)
+    axes.set_xlabel("Temperature (°C)")
+    axes.set_ylabel("VREF after both trims (V)")
+    plain_volts(axes)
+    axes.legend()
+    return save(figure, out, "vref_temperature_two_trims")
+
+
 def plot_codes(runs, out):
     codes, transistors, model = read_codes(runs / "model" / "tt" / "model_codes.txt")
     figure, axes = new_axes()
@@ -153,6 +166,7 @@ def plot_noise(runs, out):
 
 PLOTS = {
     "tc": plot_tc,
+    "tc2": plot_two_trims,
     "codes": plot_codes,
     "startup": plot_startup,
     "psrr": plot_psrr,

@@ -39,6 +39,8 @@ def write_runs(runs):
     for corner, offset in zip(plots.CORNERS, (0, -4e-4, 3e-4)):
         write_table(runs / "tc" / f"{corner}_temp_27" / "tc.txt",
                     [(temp, 1.2 + offset - 2e-8 * (temp - 40) ** 2) for temp in temps])
+        write_table(runs / "tc2" / f"{corner}_temp_27" / "tc.txt",
+                    [(temp, 1.2005 + offset / 4 - 1e-7 * (temp - 42) ** 2) for temp in temps])
         write_table(runs / "psrr" / corner / "psrr.txt",
                     [(freq, 70 - 20 * math.log10(1 + freq / 3e3)) for freq in freqs])
     write_table(runs / "startup" / "tt" / "startup.txt",
@@ -168,9 +170,10 @@ class PlotTest(unittest.TestCase):
         write_runs(self.runs)
         status, output, errors = run_main(["--runs", str(self.runs), str(self.out)])
         self.assertEqual(status, 0, errors)
-        self.assertIn("5 written", output)
+        self.assertIn("6 written", output)
         names = sorted(path.name for path in self.out.iterdir())
-        self.assertEqual(names, ["noise.png", "psrr.png", "startup.png", "vref_code.png", "vref_temperature.png"])
+        self.assertEqual(names, ["noise.png", "psrr.png", "startup.png", "vref_code.png", "vref_temperature.png",
+                                 "vref_temperature_two_trims.png"])
         for name in names:
             with self.subTest(name=name):
                 self.check_png(self.out / name)
@@ -181,9 +184,28 @@ class PlotTest(unittest.TestCase):
         status, _, errors = run_main(["--runs", str(self.runs), str(self.out)])
         self.assertEqual(status, 1)
         self.assertIn("ff_hot/psrr.txt: cannot read", errors)
-        self.assertIn("1 of 5 not made (psrr)", errors)
+        self.assertIn("1 of 6 not made (psrr)", errors)
         self.assertFalse((self.out / "psrr.png").exists())
         self.assertTrue((self.out / "noise.png").exists())
+
+    def test_two_trims_plot(self):
+        # The sweep joins its halves at 27 C, so that point comes twice
+        grid = [-40 + 6.7 * step for step in range(11)] + [27 + 7 * step for step in range(15)]
+        for corner, offset in zip(plots.CORNERS, (0, -1e-3, 8e-4)):
+            write_table(self.runs / "tc2" / f"{corner}_temp_27" / "tc.txt",
+                        [(temp, 1.2 + offset - 1e-7 * (temp - 42) ** 2) for temp in grid])
+        status, output, errors = run_main(["--runs", str(self.runs), "--only", "tc2", str(self.out)])
+        self.assertEqual(status, 0, errors)
+        self.assertEqual(sorted(path.name for path in self.out.iterdir()), ["vref_temperature_two_trims.png"])
+        self.check_png(self.out / "vref_temperature_two_trims.png")
+
+    def test_two_trims_corner_missing_fails(self):
+        write_runs(self.runs)
+        (self.runs / "tc2" / "ss_cold_temp_27" / "tc.txt").unlink()
+        status, _, errors = run_main(["--runs", str(self.runs), "--only", "tc2", str(self.out)])
+        self.assertEqual(status, 1)
+        self.assertIn("ss_cold_temp_27/tc.txt: cannot read", errors)
+        self.assertFalse((self.out / "vref_temperature_two_trims.png").exists())
 
     def test_garbled_table_fails(self):
         write_runs(self.runs)
