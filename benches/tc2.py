@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""TC and VREF band after both trims"""
+
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import heron_bench as bench  # noqa: E402
+import heron_measure as measure  # noqa: E402
+
+ECHO = ("opcheck:", "tc:", "codes:", "tccodes:")
+
+
+def main():
+    work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+
+    # Search the TC code at gain code 16
+    bench.simulate_checked(work, "tccodes", bench.compose("tccodes.sp"), ECHO)
+    tc_values = measure.read_code_table(work / "tccodes.txt")
+    tc_code = measure.search_code(tc_values, measure.V_TC)
+    print(f"tc2: TC search picks code {tc_code} against {measure.V_TC:g} V", flush=True)
+
+    # Search the gain code at that TC code
+    # The alter sits in a control block of its own ahead of the deck's, so it holds from the first operating point on.
+    at_tc_code = f".control\nalter vtccode dc = {tc_code}\n.endc"
+    bench.simulate_checked(work, "codes", bench.compose("codes.sp", at_tc_code), ECHO)
+    code = measure.search_code(measure.read_code_table(work / "codes.txt"))
+    print(f"tc2: gain search picks code {code}", flush=True)
+
+    # Sweep temperature at both codes
+    both_codes = f".param gain_code={code}\n.control\nset tc_trim_code = {tc_code}\n.endc"
+    bench.simulate_checked(work, "sweep", bench.compose("tc.sp", both_codes), ECHO)
+    temps, values = measure.read_tc_table(work / "tc.txt")
+
+    measure.print_figure("tc_code", tc_code)
+    measure.print_figure("code", code)
+    measure.print_figure("tc_ppm", measure.box_tc_ppm(temps, values))
+    measure.print_figure("band_mv", measure.band_mv(temps, values))
+    measure.print_figure("zero_slope_c", measure.zero_slope_c(temps, values))
+    measure.print_figure("tc_step_min_mv", measure.step_min_mv(tc_values))
+    return 0
+
+
+if __name__ == "__main__":
+    bench.run_main(main)
