@@ -17,7 +17,7 @@ def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
     # Search the TC code at gain code 16
-    bench.simulate_checked(work, "tccodes", bench.compose("tccodes.sp"), ECHO)
+    bench.simulate_checked(work, "tccodes", bench.compose("tccodes.sp", ".param gain_code=16"), ECHO)
     tc_values = measure.read_code_table(work / "tccodes.txt")
     tc_code = measure.search_code(tc_values, measure.V_TC)
     print(f"tc2: TC search picks code {tc_code} against {measure.V_TC:g} V", flush=True)
