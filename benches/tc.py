@@ -22,7 +22,7 @@ def main():
     print(f"tc: search picks code {code}", flush=True)
 
     # Sweep temperature at that code
-    bench.simulate_checked(work, "sweep", bench.compose("tc.sp", f".param tc_code={code}"), ECHO)
+    bench.simulate_checked(work, "sweep", bench.compose("tc.sp", f".param gain_code={code}"), ECHO)
     temps, values = measure.read_tc_table(work / "tc.txt")
     measure.print_figure("code", code)
     measure.print_figure("tc_ppm", measure.box_tc_ppm(temps, values))

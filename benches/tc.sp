@@ -1,14 +1,20 @@
 Temperature sweep at the searched code
 .include $ROOT/benches/include/macro.inc
-.csparam tc_code={tc_code}
+.csparam gain_code={gain_code}
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
 .include $ROOT/benches/include/opcheck.inc
 
 .control
+* TC code 16 unless the caller sets tc_trim_code
+if $?tc_trim_code = 0
+  set tc_trim_code = 16
+end
+alter vtccode dc = $tc_trim_code
+
 * Sweep up and down from 27 C at the searched code
-alter vcode dc = $&tc_code
+alter vcode dc = $&gain_code
 save v(vref) @q.x1.xref.xcore.xq1_b2.xq1.qnpn13g2[ib] @q.x1.xref.xcore.xq2_a1.xq1.qnpn13g2[ib]
 + @q.x1.xref.xcore.xq3a.qnpn13g2[ib]
 dc temp 27 125 7
