@@ -222,13 +222,18 @@ class TcSearchTest(unittest.TestCase):
     def test_threshold_sets_the_code(self):
         # A 0.9 mV step at code 3 lowers every later code by 0.8 mV
         values = measure.read_code_table(case("tccodes_step_early.txt"))
-        self.assertEqual(measure.search_code(values, measure.V_TC), 16)
+        self.assertEqual(measure.search_code(values, 1.1945), 16)
         self.assertEqual(measure.search_code(values), 20)
 
     def test_crossed_taps(self):
         values = measure.read_code_table(case("tccodes_crossed.txt"))
-        self.assertEqual(measure.search_code(values, measure.V_TC), 15)
+        self.assertEqual(measure.search_code(values, 1.1945), 15)
         self.assertEqual(measure.search_code(values, 1.20125), 19)
+
+    def test_v_tc_on_a_rising_table(self):
+        values = measure.read_code_table(case("tccodes_step_late.txt"))
+        self.assertLess(values[0], measure.V_TC)
+        self.assertEqual(measure.search_code(values, measure.V_TC), largest_below(values, measure.V_TC))
 
 
 class StepTest(unittest.TestCase):
