@@ -190,16 +190,35 @@ def check_codes(vref_by_code):
 
 
 def search_code(vref_by_code, threshold=THRESHOLD):
-    """The controller's search: set each bit from the MSB, clear it when VREF is above the threshold."""
+    """The controller's search on a table of VREF by code."""
     values = check_codes(vref_by_code)
+    return search_code_by(lambda code: values[code], threshold)
+
+
+def search_code_by(probe, threshold=THRESHOLD):
+    """The controller's search: set each bit from the MSB, clear it when VREF is above the threshold.
+
+    probe gives VREF at one code, so a search can simulate only the five codes that it tries.
+    """
     if not math.isfinite(threshold):
         raise MeasureError("threshold is not finite")
     code = 0
     for bit in range(BITS - 1, -1, -1):
         code |= 1 << bit
-        if values[code] > threshold:
+        value = probe(code)
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise MeasureError(f"VREF at code {code} is {value!r}, not a finite number")
+        if value > threshold:
             code &= ~(1 << bit)
     return code
+
+
+def codepoint_vref(text, where="codepoint log"):
+    """VREF from the one line that the codepoint deck prints."""
+    found = re.findall(r"^codepoint: vref = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{where}: {len(found)} codepoint VREF lines, expected one")
+    return parse_number(found[0], where)
 
 
 def code_steps(vref_by_code):

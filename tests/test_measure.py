@@ -236,6 +236,53 @@ class TcSearchTest(unittest.TestCase):
         self.assertEqual(measure.search_code(values, measure.V_TC), largest_below(values, measure.V_TC))
 
 
+class ProbeSearchTest(unittest.TestCase):
+    """The search by five compares, against the search of a whole table."""
+
+    def test_tries_five_codes_and_agrees_with_the_table(self):
+        for name in ("tccodes_step_early.txt", "tccodes_step_late.txt", "tccodes_crossed.txt"):
+            values = measure.read_code_table(case(name))
+            for threshold in (1.1945, measure.V_TC, 1.20125, values[0] - 1e-3, values[31] + 1e-3):
+                tried = []
+
+                def probe(code):
+                    tried.append(code)
+                    return values[code]
+
+                with self.subTest(name=name, threshold=threshold):
+                    self.assertEqual(measure.search_code_by(probe, threshold),
+                                     measure.search_code(values, threshold))
+                    self.assertEqual(len(tried), 5)
+                    self.assertEqual(tried[0], 16)
+
+    def test_trial_order_on_a_known_table(self):
+        # VREF = 1.1676 V + 1.7 mV a code, threshold between codes 9 and 10
+        tried = []
+
+        def probe(code):
+            tried.append(code)
+            return 1.1676 + 1.7e-3 * code
+
+        self.assertEqual(measure.search_code_by(probe, 1.1676 + 1.7e-3 * 9.5), 9)
+        self.assertEqual(tried, [16, 8, 12, 10, 9])
+
+    def test_every_code_below_or_above(self):
+        self.assertEqual(measure.search_code_by(lambda code: 1.15 + 1e-3 * code, 1.2), 31)
+        self.assertEqual(measure.search_code_by(lambda code: 1.21 + 1e-3 * code, 1.2), 0)
+
+    def test_bad_probe_value_fails(self):
+        for bad in (float("nan"), float("inf"), None, "1.2"):
+            with self.subTest(bad=bad), self.assertRaises(measure.MeasureError):
+                measure.search_code_by(lambda code: bad, 1.2)
+
+    def test_codepoint_line(self):
+        self.assertEqual(measure.codepoint_vref("opcheck: x\ncodepoint: vref = 1.20425\n"), 1.20425)
+        for text in ("", "codepoint: vref = 1.2\ncodepoint: vref = 1.3\n", "codepoint: vref = nan\n",
+                     "codepoint: vref = 1.2x\n"):
+            with self.subTest(text=text), self.assertRaises(measure.MeasureError):
+                measure.codepoint_vref(text)
+
+
 class StepTest(unittest.TestCase):
 
     def test_smallest_step_in_both_orders(self):
