@@ -1,0 +1,35 @@
+Error amplifier input offset
+Vdd vdd 0 {vdd}
+Ibias vdd ib dc 2u
+
+* Inputs at the collector-load common mode
+Vcm vdd cm dc 0.8
+Vinn cm inn dc 0
+
+* Divider top and lead capacitor, returned to VB
+Rtop out vb 33k
+Cff out vb 4p
+Vvb vb 0 1.033
+
+* Servo the input until the output sits at VCORE
+* The servo gain of 100 leaves the output within 1/100 of the offset of its target, so the
+* printed offset is the differential input that the core loop would have to leave at C1 and C2.
+Vtarget target 0 1.195
+Eservo inp cm target out 100
+
+xea vdd 0 inp inn out ib error_amp
+
+.control
+op
+let vos_mv = 1000 * (v(inp) - v(inn))
+let vout = v(out)
+let miss_mv = 1000 * abs(vout - v(target))
+
+* Reject a run whose output did not reach its target
+if miss_mv > 0.1 | abs(vos_mv) > 50
+  echo "eaoffset: output $&vout V against 1.195 V, differential input $&vos_mv mV, no figure"
+  quit 1
+end
+echo "vos_mv = $&vos_mv"
+.endc
+.end
