@@ -36,6 +36,12 @@ class EaOffsetTest(unittest.TestCase):
         self.assertEqual(len(figures), 1)
         self.assertAlmostEqual(figures[0], -0.8, delta=0.01)
 
+    def test_large_offset_is_printed(self):
+        result, figures = run_bench("eaoffset_large.spice")
+        self.assertEqual(result.returncode, 0, result.stdout[-2000:])
+        self.assertEqual(len(figures), 1)
+        self.assertAlmostEqual(figures[0], 30.0, delta=0.05)
+
     def test_output_off_target_fails(self):
         result, figures = run_bench("eaoffset_stuck.spice")
         self.assertNotEqual(result.returncode, 0)
