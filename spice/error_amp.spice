@@ -8,32 +8,37 @@ XMNB IB IB VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 
 * Tail, 2 uA
 XMNT TAIL IB VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 uA a side
 
-* Input pair, wide for weak inversion at the sense-node common mode
-XMN1 X INP S1 VSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ VGS near 0.6 V keeps the pair saturated with 0.64 V of load drop at -40 C
-XMN2 Y INN S2 VSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+* Input pair, near weak inversion at the sense-node common mode
+* The offset reaches VB and the TC trim reads it as PTAT, so the pair carries most of the matching area.
+XMN1 X INP S1 VSS sg13_hv_nmos w=80u l=5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.0u $ 400 um2, 0.5 mV of offset sigma; 0.6 pF of gate load on each sense node
+XMN2 Y INN S2 VSS sg13_hv_nmos w=80u l=5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.0u
 
 * Degeneration, sets gm near 19 uS
-XRS1 S1 TAIL VSS rhigh w=1u l=13.4u b=0 $ 20 kOhm, low enough that the mirror's noise is not amplified to the input
-XRS2 S2 TAIL VSS rhigh w=1u l=13.4u b=0
+* rhigh falls with temperature and so holds the gm up at ff_hot, which keeps VREF's overshoot on the
+* fast supply ramp near 2 mV there (rppd, though better matched, let it reach 6 mV).
+XRS1 S1 TAIL VSS rhigh w=4u l=55.3u b=0 $ 20 kOhm, four times the width of the 1 um unit, so 0.1 mV of offset sigma
+XRS2 S2 TAIL VSS rhigh w=4u l=55.3u b=0
 
 * Mirror load
-XMP1 Y Y VDD VDD sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ long L for mirror accuracy
-XMP2 X Y VDD VDD sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+XMP1 Y Y VDD VDD sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ low gm (7 uS), so its mismatch reaches the input at about a third; pole near 2.4 MHz
+XMP2 X Y VDD VDD sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * Output stage, 9 uA with the divider current
-XMPO OUT X VDD VDD sg13_hv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122u pd=81.5u $ eight times the load devices, for low systematic offset
+* X sits about 0.17 V above Y, because XMPO runs at a lower VSG than the long mirror. The 5 um pair
+* turns this into about -0.3 mV of systematic offset, the same on every part.
+XMPO OUT X VDD VDD sg13_hv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122u pd=81.5u $ high gm for the output pole into the divider and XCFF
 XMNL OUT IB VSS VSS sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ 4 uA sink, so the output device carries about 9 uA with the divider
 
 * Miller compensation with nulling resistor
-XRZ X XZ VSS rhigh w=1u l=24u b=0 $ 36 kOhm, zero near 2 MHz for margin at ff_hot
-XCC XZ OUT cap_cmim w=57.7u l=57.7u $ about 5 pF, core loop crossing near 1.1 MHz at tt
+XRZ X XZ VSS rhigh w=1u l=36.7u b=0 $ 52 kOhm, zero near 0.7 MHz at tt, which returns the phase of the pair's gate load and the mirror pole
+XCC XZ OUT cap_cmim w=57.7u l=57.7u $ about 5 pF, core loop crossing near 0.9 MHz at tt
 
 * Supply-ramp balance
 * X follows VDD, so on a supply ramp the Miller capacitor draws Cc dVDD/dt from X, and the pair
 * has to unbalance to supply it (VB rose about 30 mV on the 10 us ramp at ff_hot). This branch
-* draws half as much from the diode side, which the mirror returns to X. 100 kOhm keeps it well
-* above 1/gm of the diode in the loop, and a full-size branch makes the core toggle with the kick
-* at ss_cold.
-XRY Y YR VSS rhigh w=1u l=67u b=0 $ 100 kOhm, 0.25 us with the capacitor
+* draws half as much from the diode side, which the mirror returns to X. The resistor must stay
+* above 1/gm of the diode (150 kOhm), or the branch shunts the mirror within the loop's band.
+* A full-size branch makes the core toggle with the kick at ss_cold.
+XRY Y YR VSS rhigh w=1u l=167u b=0 $ 240 kOhm, 0.6 us with the capacitor
 XCY YR VSS cap_cmim w=40.8u l=40.8u $ about 2.5 pF, half of XCC
 .ends error_amp
