@@ -30,7 +30,7 @@ XMPO OUT X VDD VDD sg13_hv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122u pd=81.
 XMNL OUT IB VSS VSS sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ 4 uA sink, so the output device carries about 9 uA with the divider
 
 * Miller compensation with nulling resistor
-XRZ X XZ VSS rhigh w=1u l=36.7u b=0 $ 52 kOhm, zero near 0.7 MHz at tt, which returns the phase of the pair's gate load and the mirror pole
+XRZ X XZ VSS rhigh w=1u l=45u b=0 $ 64 kOhm, zero near 0.6 MHz at tt, which returns the phase lost to the pair's gate load behind the tap trees
 XCC XZ OUT cap_cmim w=57.7u l=57.7u $ about 5 pF, core loop crossing near 0.9 MHz at tt
 
 * Supply-ramp balance
