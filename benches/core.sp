@@ -28,7 +28,7 @@ echo "vce_q3_op_v = $&vce_q3_op_v"
 save @n.x1.xref.xcore.xmpcas.nsg13_hv_pmos[vds] @n.x1.xref.xcore.xmpcas.nsg13_hv_pmos[vdss]
 dc vtccode 31 31 1
 let mpcas_tc31 = @n.x1.xref.xcore.xmpcas.nsg13_hv_pmos[vds] - @n.x1.xref.xcore.xmpcas.nsg13_hv_pmos[vdss]
-let mpcas_margin_tc31_v = mpcas_tc31[0]
+let mpcas_margin_tc31_v = vecmin(mpcas_tc31)
 echo "mpcas_margin_tc31_v = $&mpcas_margin_tc31_v"
 alter vtccode dc = 16
 
