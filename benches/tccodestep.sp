@@ -1,15 +1,37 @@
 Settling of VREF after a TC code step
-.include $ROOT/benches/include/macro.inc
+.include $ROOT/spice/heron_trim.spice
+x1 vdd 0 vddd trim4 trim3 trim2 trim1 trim0 tctrim4 tctrim3 tctrim2 tctrim1 tctrim0 vref heron_trim
+Cload vref 0 100p
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
+* Gain code 16 through 1 kOhm
+Rt4 vddd trim4 1k
+Rt3 0 trim3 1k
+Rt2 0 trim2 1k
+Rt1 0 trim1 1k
+Rt0 0 trim0 1k
+
+* Step the TC code from 16 to 0, up to 31 and back to 0, 40 us apart
+* The bits have their own PWL sources with 10 ns edges. The B-source drivers of the other benches
+* stop this transient at ss_cold with a collapsed time step as soon as their input moves.
+Vk4 k4 0 pwl(0 {vddd} 20u {vddd} 20.01u 0 60u 0 60.01u {vddd} 100u {vddd} 100.01u 0)
+Vk3 k3 0 pwl(0 0 60u 0 60.01u {vddd} 100u {vddd} 100.01u 0)
+Vk2 k2 0 pwl(0 0 60u 0 60.01u {vddd} 100u {vddd} 100.01u 0)
+Vk1 k1 0 pwl(0 0 60u 0 60.01u {vddd} 100u {vddd} 100.01u 0)
+Vk0 k0 0 pwl(0 0 60u 0 60.01u {vddd} 100u {vddd} 100.01u 0)
+Rk4 k4 tctrim4 1k
+Rk3 k3 tctrim3 1k
+Rk2 k2 tctrim2 1k
+Rk1 k1 tctrim1 1k
+Rk0 k0 tctrim0 1k
+
 .include $ROOT/benches/include/opcheck.inc
 
+.option chgtol=1e-16
 .save v(vref)
 
 .control
-* Step the TC code from 16 to 0, up to 31 and back to 0, 40 us apart
-alter @vtccode[pwl] = [ 0 16 20u 16 20.01u 0 60u 0 60.01u 31 100u 31 100.01u 0 ]
 tran 20n 140u 0 50n
 
 * Stop when the transient did not reach its end

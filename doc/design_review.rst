@@ -184,3 +184,128 @@ at tt (31 to 146 nA, ``tc`` in the CI run of def8e61), which with about 33 kOhm 
 drift against the 1 mV that the first review set. R1/R2 of 83/24 takes its slope into account, and
 it is inside every TC figure above. A copy of the base current fed into the tap would remove it.
 
+
+Review of the plan for the second trim
+--------------------------------------
+
+The plan for the TC trim was read against the signed-off netlists and records before any design
+work, and a held-out TC run found case 19. The figures in the fix column come from the runs named
+there. "CI" means the run of ``.ci/run`` described in the README, with the trim array extracted
+and every other block as schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14. The error amplifier's offset is not a PTAT error. It moves VB by about 0.52 Vos at
+       every temperature, and the single-temperature TC trim reads it as PTAT. With sigma Vos
+       near 2.4 mV that is about 3.9 ppm/C a sigma.
+     - high
+     - The input pair is 80u/5u in eight fingers, the mirror 8u/8u, and the degeneration rhigh
+       four times wider. Sigma Vos fell from 2.69 to 0.66 mV over 200 seeds of the offset bench
+       (scratch ``signoff sim`` runs at tt), so the amplifier's share at VB is about 0.34 mV, or
+       1.1 ppm/C, a sigma. The nulling resistor went to 64 kOhm and the balance branch to
+       240 kOhm for the gate load behind the tap trees.
+     - ``eaoffset`` prints the offset of the amplifier alone at the taps' common mode (row
+       ea_offset, 10 seeds, 2.1 mV or less). The 10-seed record is below. core_pm at every
+       corner, and tc_two_trims_mismatch and vref_band_mismatch over 10 seeds at tt, ss_cold and
+       ff_hot.
+   * - 15. With the replica in, R1 of 83/24 no longer centres TC code 16, and the corners and 3
+       sigma of mismatch need up to 32 mV at VB, past a +-25 mV range.
+     - high
+     - R1 is 80 units with the replica's 2.4 uA in it. The TC codes that put the zero slope at
+       42 C are 15.5 at tt, 12.3 at ss and 17.5 at ff at each corner's supply, 9.6 at
+       ss_fast_passives and 20.1 at ff_slow_passives (scratch ngspice sweeps of 27 to 57 C,
+       schematic trim array). The step is 1.78 mV at VB and 3 sigma of mismatch is about 8 codes,
+       so codes 1.7 to 28 cover every case inside 0 to 31. p runs from 0.938 to 1.066.
+     - tc2 at every corner and 10 seeds at three corners, which searches the TC code, and
+       tc_code_monotonic. Every locked row is run at TC code 16 in CI.
+   * - 16. Centred, the core's own curvature still leaves about 9 ppm/C at tt.
+     - medium
+     - The TC after both trims is budgeted at 15 ppm/C at every corner and seed, with 6 ppm/C at
+       tt as a stretch row. The curvature correction comes with the power-down work.
+     - tc2 prints the box TC, the band and the zero-slope temperature after both trims (rows
+       tc_two_trims, vref_band, tc_two_trims_stretch).
+   * - 17. V_TC taken from the model is not accurate enough, because each 1 mV at VREF costs about
+       2.8 ppm/C.
+     - medium
+     - VB* was found from transistor runs as the 27 C value of VB at the TC code whose slope is
+       zero at 42 C: 1.04254 V at tt, 1.04270 V at ss and 1.04237 V at ff (scratch ngspice
+       sweeps). G16 is 1.15440 at all three, so G16 VB* is 1.2035 V within 0.2 mV, and V_TC with
+       half a TC step (1.03 mV) is 1.2045 V. It is a constant in ``heron_measure.py`` and
+       ``trim2.sp``.
+     - tc2 prints the zero-slope temperature, and the model bench fits the TC law (row
+       model_tc_agreement).
+   * - 18. The budgets start from the wrong supply current. The signed-off macro draws 113.82 uA.
+     - medium
+     - The buffer's class-A output stage went from 40 to 36 uA, which pays for the replica's
+       2.4 uA and its mirror. The detector of the level shifter is shared by all ten bits.
+     - Row supply_two_trims (113.82 uA or less at tt).
+   * - 19. With the gain trim alone the TC over mismatch passes at tt but not at the slow
+       corner: 10 held-out seeds at ss_cold reached 69.6 ppm/C.
+     - high
+     - The TC trim removes the process and mismatch slope at 27 C.
+     - tc_two_trims_mismatch over 10 seeds at tt, ss_cold and ff_hot, and ``make mismatch``,
+       which also records the five-step TC over 10 seeds at ss and ff.
+
+The cascode-bias source had 41 mV above saturation at ss, 125 C and 2.7 V, and TC code 31 lifts
+VCAS further. The bias stack now steps 1.2 times the bias leg's emitter voltage in place of 1.5
+times. The core bench prints the margin at code 31 (row cascode_bias_margin, 100 mV or more at
+every corner) and ``doc/crossings.md`` gives it at the crossings.
+
+Error amplifier offset over 10 seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/heron_trim.toml eaoffset --corner tt --samples 10`` on the amplifier signed
+off with one trim and on the redesigned one, both on the tapped core (schematic). The offset is
+V(INP) - V(INN) that holds the output at VCORE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - 20u/1u pair (mV)
+     - 80u/5u pair (mV)
+   * - 1
+     - -2.56
+     - -1.12
+   * - 2
+     - 5.43
+     - 1.05
+   * - 3
+     - -1.92
+     - -0.84
+   * - 4
+     - 3.70
+     - 0.62
+   * - 5
+     - -1.86
+     - -0.74
+   * - 6
+     - -2.11
+     - -0.86
+   * - 7
+     - 5.24
+     - 0.78
+   * - 8
+     - 4.45
+     - 0.85
+   * - 9
+     - 1.96
+     - 0.09
+   * - 10
+     - 0.27
+     - -0.26
+   * - sigma of the 10
+     - 3.28
+     - 0.82
+   * - without mismatch
+     - 0.51
+     - -0.27
+
+Over 200 seeds of the same bench the sigma is 2.69 mV before and 0.66 mV after. The offset without
+mismatch is the same on every part and the gain trim removes it.

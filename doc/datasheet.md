@@ -4,40 +4,46 @@ heron-trim is a trimmed 1.200 V bandgap reference for IHP SG13G2, delivered as a
 Brokaw cell of npn13G2 transistors (Q1 of 32 units and Q2 of 256, an 8:1 emitter-area ratio) sets
 the base voltage VB, near 1.04 V. A divider from the core output to VSS feeds VB back from one of
 32 taps, so the core output is VB times the divider's gain. A two-stage unity-gain buffer drives
-that voltage onto VREF and into 100 pF. A 5-bit code moves the tap, and one step moves VREF by
-about 2.5 mV. The code is found in production by a binary search of five compares, and is then
-programmed into fuses.
+that voltage onto VREF and into 100 pF. A 5-bit gain code moves the tap, and one step moves VREF
+by about 2.5 mV. A second 5-bit code sets the TC. It moves the error amplifier's inputs along taps
+of the two collector loads, which sets the ratio of the two legs' currents and with it the PTAT
+term. Both codes are found in production by binary searches at 27 C, five compares each, and are
+then programmed into fuses. A part can also be trimmed with the gain code alone.
 
-The taps connect to the bases through a tree of transmission gates, so the switches carry only
-base current and their resistance stays out of the gain. The string, its tap tree and the divider
-resistors around it are drawn as one array of rppd units with dummies, and every figure of the
-macro below was taken with that array extracted from its layout.
+The taps of the divider connect to the bases through a tree of transmission gates, so the
+switches carry only base current and their resistance stays out of the gain. A replica of Q1
+returns the bases' current to VB, so the divider carries almost none of it, and its rise with
+temperature does not bend VREF. The collector-load taps drive MOS gates through two trees of PMOS
+switches, which carry no current. The string, its tap tree and the divider resistors around it
+are drawn as one array of rppd units with dummies, and every figure of the macro below was taken
+with that array extracted from its layout.
 
 ## Block diagram
 
 ```
- VDD ─┬────────────┬───────────────────┬─────────────────────┐
-      │            │                   │                     │
- ┌────┴────┐  ┌────┴────────┐  C1, C2 ┌┴───────────┐  VCORE  ┌┴──────────┐
- │ startup ├─►│ brokaw_core ├────────►│ error_amp  ├────┬───►│  buffer   ├──► VREF
- └──▲──┬───┘  │ Q1 32 units │         │ two-stage  │    │    │ two-stage │    100 pF
-    │  │ kick │ Q2 256 units│         │ Miller     │    │    │ Miller    │
-    │  └─────►│ R1 R2 loads ├─IB_EA──►└────────────┘    │    └─────▲─────┘
-    │ SENSE   │ hv cascodes ├─IB_BUF──────────────────────────────┘
-    └─────────┤ bias leg Q3 │                           │
-              └──────▲──────┘                           │
-                     │ VB (bases)                       │
-              ┌──────┴──────────────────────────────────┴──┐
-              │ trim_array (drawn): RT, 32-tap string, RB   │
-              │ five-level transmission-gate tap tree       │
-              └──────▲──────────────────────────────────────┘
-                     │ T4..T0, TB4..TB0 (VDD levels)
-              ┌──────┴──────┐
- TRIM4..0 ───►│ level_shift │
-              └─────────────┘
+ VDD ─┬────────────┬─────────────────────────────────┬─────────────────────┐
+      │            │                                 │                     │
+ ┌────┴────┐  ┌────┴────────┐ C1, C2 ┌──────────┐ S1,S2┌┴───────────┐ VCORE ┌┴──────────┐
+ │ startup ├─►│ brokaw_core ├───────►│ tc_trim  ├─────►│ error_amp  ├──┬───►│  buffer   ├──► VREF
+ └──▲──┬───┘  │ Q1 32 units │        │ tapped   │      │ two-stage  │  │    │ two-stage │    100 pF
+    │  │ kick │ Q2 256 units│        │ loads,   │      │ Miller     │  │    │ Miller    │
+    │  └─────►│ R1 R2       │        │ PMOS     │      └─────▲──────┘  │    └─────▲─────┘
+    │ SENSE   │ hv cascodes ├─IB_EA──┼──trees   ├────────────┘         │          │
+    └─────────┤ bias leg Q3 ├─IB_BUF─┼──────────┼───────────────────────┼──────────┘
+              │ base replica│        └────▲─────┘                       │
+              └──────▲──────┘             │ U4..U0, UB4..UB0            │
+                     │ VB (bases)         │                             │
+              ┌──────┴────────────────────┼─────────────────────────────┴──┐
+              │ trim_array (drawn): RT, 32-tap string, RB, tap tree        │
+              └──────▲────────────────────┼────────────────────────────────┘
+                     │ T4..T0, TB4..TB0   │ (VDD levels)
+              ┌──────┴────────────────────┴──┐
+ TRIM4..0 ───►│ level_shift, ten bits        │◄─── TCTRIM4..0
+              └──────────────────────────────┘
 
- tester ──clk, start, cmp──► trim_ctrl ──code[4:0]──► TRIM4..0
- fuses  ──stored[4:0]──────►           ──fuse[4:0], done──► fuse programmer
+ tester ──clk, start, phase, cmp──► trim_ctrl ──code[4:0]────► TRIM4..0
+ fuses  ──stored[9:0]─────────────►           ──tccode[4:0]──► TCTRIM4..0
+                                              ──fuse[9:0], done──► fuse programmer
 ```
 
 VCORE = VB (RTOT / Rbelow), where Rbelow = RB + (31 - code) Ru is the resistance below the
@@ -53,11 +59,18 @@ code 31 because it follows 1/Rbelow.
 | VDD | supply | 2.7 to 3.6 V | analog supply |
 | VSS | supply | 0 V | ground |
 | VDDD | supply | 1.08 to 1.32 V | logic level of the trim inputs |
-| TRIM4..TRIM0 | input | VDDD levels | trim code, TRIM4 the MSB |
+| TRIM4..TRIM0 | input | VDDD levels | gain code, TRIM4 the MSB |
+| TCTRIM4..TCTRIM0 | input | VDDD levels | TC code, TCTRIM4 the MSB |
 | VREF | output | 1.200 V after trim | reference, for a load of 100 pF |
 
-While VDDD is absent, the level shifter holds code 16, so VREF comes up near its untrimmed value
-before the logic supply does.
+While VDDD is absent, the level shifter holds both codes at 16, so VREF comes up near its
+untrimmed value before the logic supply does.
+
+The TC code k puts the sense point of Q1's load k taps above the collector end and that of Q2's
+load k taps below the supply end. The loop forces equal voltages at the two sense points, so the
+legs' current ratio is p = (R0 + k r) / (R0 + (31 - k) r), with R0 the fixed part of a load and r
+one tap unit (R0/r is about 473 as drawn). VB = VBE1 + (1 + p) (R1/R2) VT ln(8p), so a higher TC
+code gives a larger PTAT term and a higher VREF, by about 0.45% of the PTAT term a step.
 
 ### Trim controller
 
@@ -70,16 +83,19 @@ macro. It is placed in the digital domain and drives TRIM4..TRIM0.
 | rst_n | input | asynchronous reset, active low |
 | start | input | a rising edge starts a search, resynchronised in two flops |
 | cmp | input | tester's compare bit, 1 when VREF is above the threshold, resynchronised in two flops |
-| stored[4:0] | input | code read back from the fuses |
-| code[4:0] | output | to TRIM4..TRIM0 |
-| fuse[4:0] | output | search result for the fuse programmer, 0 until a search ends |
+| phase | input | selects the TC search (1) or the gain search (0), sampled with the start rise |
+| stored[9:0] | input | codes read back from the fuses, {TC code, gain code} |
+| code[4:0] | output | to TRIM4..TRIM0, held at 16 during a TC search |
+| tccode[4:0] | output | to TCTRIM4..TCTRIM0 |
+| fuse[9:0] | output | {TC result, gain result}, each half 0 from the start of its own search until it ends |
 | done | output | high when a search has ended and fuse holds its result |
 | WAIT | parameter | clocks for each compare, 20 by default |
 
-After reset, and until a search starts, code follows stored. A search takes bit 4 down to bit 0.
-It sets the bit, waits WAIT clocks, and clears the bit when cmp was 1 two clocks before the end of
-the wait. The result is the largest code whose VREF is at or below the threshold, or code 0 when
-none is.
+After reset each code follows its half of stored until a search of its own kind has ended. A
+search takes bit 4 down to bit 0. It sets the bit, waits WAIT clocks, and clears the bit when cmp
+was 1 two clocks before the end of the wait. The result is the largest code whose VREF is at or
+below the threshold, or code 0 when none is. Both searches use the same rule, because VREF rises
+with either code.
 
 ## Electrical characteristics
 
@@ -164,38 +180,54 @@ The trim array (210 by 142 um):
 
 ## Production trim
 
-The tester needs a comparator on VREF with its threshold at 1.20125 V, which is the 1.200 V target
-plus half a step. The search then leaves VREF between 1.19875 and 1.20125 V at the test
-temperature. Trim at 27 C, because the TC figures above are taken at the code found at 27 C.
+Both codes are searched at 27 C in one insertion, the TC code first. The tester needs a
+comparator on VREF whose threshold it can set to two values, and the controller's phase input.
+
+| Phase | phase | Threshold | Code searched | Code held | Fuse bits |
+|---|---|---|---|---|---|
+| 1 | 1 | V_TC = 1.2045 V | TC code, TCTRIM4..0 | gain code at 16 | fuse[9:5] |
+| 2 | 0 | 1.20125 V | gain code, TRIM4..0 | TC code at its result | fuse[4:0] |
+
+V_TC is G16 VB* plus half a TC step. VB* is the 27 C value of VB that puts VREF's zero slope at
+42 C, the middle of the range, and G16 is the divider's gain at gain code 16. Both come from
+transistor runs at tt, ss and ff, where G16 VB* is 1.2035 V within 0.2 mV. V_TC is a constant of
+the product, the same for every part, and the tester must hold it to 0.3 mV, because each 1 mV of
+error turns into about 2.8 ppm/C on every part. The second threshold is the 1.200 V target plus
+half a gain step, as in the gain-only procedure below.
 
 1. Apply VDD (2.7 to 3.6 V) first, then VDDD. The macro starts on its own and settles within
    50 us of the VDD ramp.
-2. Hold rst_n low, with start low, and run clk. After reset the controller drives the code from
-   stored. On a part whose unprogrammed fuses read 0 that is code 0, and
-   VREF sits near 1.16 V.
-3. Keep cmp driven from the comparator: 1 while VREF is above 1.20125 V.
-4. Raise start and keep it high until done. The first trial code (16) appears at the second clock
-   edge after the first edge that sees start high. Each of the five compares then takes WAIT clocks.
-   The controller samples cmp through its two-flop synchroniser at the last clock of each
-   compare, so VREF must have settled and the comparator must have decided within WAIT - 2
-   clocks. A code step of up to 31 codes settles to within 0.25 mV in 7.4 us at ss_cold (table
-   below), so at WAIT = 20 the clock period must be at least (7.4 us + the comparator's delay) / 18,
-   which allows up to about 2.4 MHz. At 1 MHz the whole search takes 103 us.
-5. When done rises, read fuse[4:0]. It equals code, and VREF now sits at the trimmed value.
-   Measure VREF and check it against 1.200 V +-3 mV.
-6. Program fuse[4:0] into the fuses.
-7. Read the programmed code back: pulse rst_n low (or cycle the power) with start low. done and
-   fuse return to 0 and code follows stored, the fuse readback. Measure VREF again. It must
-   equal the value of step 5 within the comparator's resolution.
+2. Hold rst_n low, with start low, and run clk. After reset both codes follow stored. On a part
+   whose unprogrammed fuses read 0 both codes are 0, and VREF sits near 1.13 V.
+3. Set the threshold to V_TC and phase to 1. Keep cmp driven from the comparator: 1 while VREF is
+   above the threshold.
+4. Raise start and keep it high until done. The gain code is held at 16 during this search. The
+   first trial TC code (16) appears at the second clock edge after the first edge that sees start
+   high, and each of the five compares takes WAIT clocks.
+5. Lower start, set the threshold to 1.20125 V and phase to 0, and wait two clocks. phase passes
+   the same two-flop synchroniser as start, so it must be steady when start rises.
+6. Raise start and keep it high until done. The TC code keeps its result.
+7. When done rises, read fuse[9:0]. Its halves equal tccode and code, and VREF now sits at the
+   trimmed value. Measure VREF and check it against 1.200 V +-3 mV.
+8. Program all ten fuse bits.
+9. Read the programmed codes back: pulse rst_n low (or cycle the power) with start low. done and
+   fuse return to 0 and both codes follow stored. Measure VREF again. It must equal the value of
+   step 7 within the comparator's resolution.
 
-| Corner | Code 16 to 0 | Code 0 to 31 | Code 31 to 0 |
-|---|---|---|---|
-| tt | 4.00 us | 4.61 us | 4.54 us |
-| ss_cold | 6.29 us | 7.36 us | 7.20 us |
-| ff_hot | 2.38 us | 2.71 us | 2.67 us |
+The controller samples cmp at the last clock of each compare through its two-flop synchroniser,
+so VREF must have settled and the comparator must have decided within WAIT - 2 clocks. The table
+gives the time from a code step until VREF stays within 0.25 mV of its final value, with 100 pF on
+VREF (codestep and tccodestep benches, macro). A TC step settles faster than a gain step at the
+corners where both were run. At WAIT = 20 the clock period must be at least (7.4 us + the
+comparator's delay) / 18, which allows up to about 2.4 MHz, and at 1 MHz both searches take about
+206 us.
 
-The table gives the time from a code step until VREF stays within 0.25 mV of its final value,
-with 100 pF on VREF (codestep bench, macro).
+SETTLE_TABLE
+
+The gain search alone, with the TC code left at 16, is the five-step procedure of the first
+release and keeps its figures (rows function_tt to tc_mismatch above). Use it for parts that need
+only the 27 C value. Leave phase low, tie the TC half of stored to 16 (10000) where no TC fuses are
+fitted, and run steps 1, 2 and 5 to 9 with the gain threshold alone.
 
 A start held high through reset launches no new search, because the synchroniser resets high. A
 new search needs start to be seen low at a clock edge and then to rise.
@@ -205,16 +237,22 @@ new search needs start to be seen low at a clock edge and then to rise.
 `model/heron_trim_model.sv` gives VREF against temperature, supply and code in SystemVerilog
 real numbers:
 
-    VBE(T)  = VG0 - (VG0 - VBE0) T/T0 - ETA VT ln(T/T0)
-    VB(T)   = (1 + TNF (T - T0)) (VBE(T) + VPTAT0 T/T0)
+    p(k)    = (TCR0 + k) / (TCR0 + 31 - k)
+    A(k)    = (1 + p(k)) ln(NRATIO p(k)) / ((1 + p(16)) ln(NRATIO p(16)))
+    B(k)    = p(k) ln(NRATIO p(k)) / (p(16) ln(NRATIO p(16)))
+    VBE(T)  = VG0 - (VG0 - VBE0) T/T0 - ETA VT ln(T/T0) + VT ln B(tccode)
+    VB(T)   = (1 + TNF (T - T0)) (VBE(T) + VPTAT0 A(tccode) T/T0)
     VREF    = VB(T) RTOT / (RB + 31 - code) (1 + KVDD (VDD - VDD0)) + offset
 
-T0 is 300.15 K and VT is kT/q. TNF (1.5e-4/K) is the temperature coefficient of NF in the kit's
+T0 is 300.15 K and VT is kT/q. p is the legs' current ratio that the TC code k sets, A scales
+the PTAT term and B Q1's current, both against TC code 16, and NRATIO is the emitter-area ratio
+(8). TNF (1.5e-4/K) is the temperature coefficient of NF in the kit's
 npn13G2 card, which scales the whole core voltage. The model bench (`benches/model.py`) fits the
 other parameters at the corner where it runs from three transistor runs: RB and RTOT from the
 sweep of the 32 codes at 27 C (1/VREF is a straight line in code), VG0, VBE0 and ETA from Q1's VBE
 over -40 to 125 C, VPTAT0 from VREF over the same range at code 16, and KVDD from VREF over VDD
-from 2.7 to 3.6 V. It then runs the model in Icarus on the same points. The offset input stands
+from 2.7 to 3.6 V, and TCR0 from the sweep of the 32 TC codes at gain code 16. It then runs the
+model in Icarus on the same points. The offset input stands
 in for process and mismatch in the controller's testbench.
 
 | Parameter | Fit at tt | Unit |

@@ -192,3 +192,30 @@ start-up's release node has a 100 kOhm path to VSS, which the start-up cannot ha
 160 um pull-up in place of the four 40 um devices halves the count but does not cure it. No fix is
 in the design yet, so the TC-code sweep takes about 10 minutes at tt and the benches that need it
 are kept short.
+
+## Core-loop margin lost to the larger input pair
+With the 80u/5u pair and the 8u/8u mirror the core loop's margin fell from 82.7 to 67.5 degrees at
+ff_hot, and to 63.1 degrees on the tapped loads (core_loop runs, schematic). The gate load behind
+the collector loads and tap trees adds a pole of a few MHz, and the balance branch's 100 kOhm
+shunted the weaker mirror diode (1/gm of 150 kOhm). The branch is now 240 kOhm and the nulling
+resistor 64 kOhm, which gives 68.4 degrees at ff_hot.
+
+## Overshoot with rppd degeneration
+rppd degeneration in the error amplifier, tried for its matching, raised the fast-ramp overshoot at
+ff_hot from 1.2 to 5.9 mV, because the amplifier's gm falls at 125 C without rhigh's negative TC.
+The degeneration stays in rhigh, four times wider, which gives 2.0 mV.
+
+## TC search 4 codes low with a placeholder V_TC
+With V_TC at 1.1945 V, a value taken before the replica was in, the TC search stopped 4 codes low
+at tt, and the box TC after both trims was 22.4 ppm/C with the zero slope at -19 C (tc2 at tt).
+V_TC is now 1.2045 V from transistor runs, and the same bench gives 7.4 ppm/C with the zero slope
+at 38.7 C.
+
+## TC code step stops the transient at ss_cold
+A step of the TC code stopped the code-step transient at ss_cold with a collapsed time step in Q1,
+within a microsecond of the step and before any bit had changed, with or without a tighter charge
+tolerance, a looser truncation error, a 10 ns step limit or a ramp through the codes in between.
+The same deck with the code held ran through, and so did the gain-code step. The cause is the
+B-source bit drivers of the shared pin include, whose floor() terms follow the moving code value.
+The TC code-step bench now drives each TCTRIM pin from its own PWL source through 1 kOhm, and the
+step settles in 5.4 to 6.2 us at ss_cold (scratch run of the bench's deck with those sources).
