@@ -190,8 +190,8 @@ Review of the plan for the second trim
 
 The plan for the TC trim was read against the signed-off netlists and records before any design
 work, and a held-out TC run found case 19. The figures in the fix column come from the runs named
-there. "CI" means the run of ``.ci/run`` described in the README, with the trim array extracted
-and every other block as schematic.
+there. "CI" means the run of ``.ci/run`` on revision ae45896 described in the README, with the
+trim array extracted and every other block as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +209,8 @@ and every other block as schematic.
        four times wider. Sigma Vos fell from 2.69 to 0.66 mV over 200 seeds of the offset bench
        (scratch ``signoff sim`` runs at tt), so the amplifier's share at VB is about 0.34 mV, or
        1.1 ppm/C, a sigma. The nulling resistor went to 64 kOhm and the balance branch to
-       240 kOhm for the gate load behind the tap trees.
+       240 kOhm for the gate load behind the tap trees. core_pm is 86.1, 94.6 and 68.4 degrees
+       at tt, ss_cold and ff_hot (CI).
      - ``eaoffset`` prints the offset of the amplifier alone at the taps' common mode (row
        ea_offset, 10 seeds, 2.1 mV or less). The 10-seed record is below. core_pm at every
        corner, and tc_two_trims_mismatch and vref_band_mismatch over 10 seeds at tt, ss_cold and
@@ -227,7 +228,9 @@ and every other block as schematic.
    * - 16. Centred, the core's own curvature still leaves about 9 ppm/C at tt.
      - medium
      - The TC after both trims is budgeted at 15 ppm/C at every corner and seed, with 6 ppm/C at
-       tt as a stretch row. The curvature correction comes with the power-down work.
+       tt as a stretch row. After both trims the TC is 7.67 ppm/C at tt (CI), so the stretch
+       row is missed and stands on the pending list. The curvature correction comes with the
+       power-down work.
      - tc2 prints the box TC, the band and the zero-slope temperature after both trims (rows
        tc_two_trims, vref_band, tc_two_trims_stretch).
    * - 17. V_TC taken from the model is not accurate enough, because each 1 mV at VREF costs about
@@ -237,25 +240,31 @@ and every other block as schematic.
        zero at 42 C: 1.04254 V at tt, 1.04270 V at ss and 1.04237 V at ff (scratch ngspice
        sweeps). G16 is 1.15440 at all three, so G16 VB* is 1.2035 V within 0.2 mV, and V_TC with
        half a TC step (1.03 mV) is 1.2045 V. It is a constant in ``heron_measure.py`` and
-       ``trim2.sp``.
+       ``trim2.sp``. After both trims the zero slope sits at 40.5, 43.8 and 40.7 C at tt,
+       ss_cold and ff_hot (CI).
      - tc2 prints the zero-slope temperature, and the model bench fits the TC law (row
        model_tc_agreement).
    * - 18. The budgets start from the wrong supply current. The signed-off macro draws 113.82 uA.
      - medium
      - The buffer's class-A output stage went from 40 to 36 uA, which pays for the replica's
-       2.4 uA and its mirror. The detector of the level shifter is shared by all ten bits.
+       2.4 uA and its mirror. The detector of the level shifter is shared by all ten bits. The
+       macro draws 113.61 uA at tt (CI).
      - Row supply_two_trims (113.82 uA or less at tt).
    * - 19. With the gain trim alone the TC over mismatch passes at tt but not at the slow
        corner: 10 held-out seeds at ss_cold reached 69.6 ppm/C.
      - high
-     - The TC trim removes the process and mismatch slope at 27 C.
+     - The TC trim removes the process and mismatch slope at 27 C. After both trims the TC
+       over 10 seeds is 6.75 to 10.73 ppm/C at tt, 6.59 to 11.54 at ss_cold and 6.83 to 12.05 at
+       ff_hot, and the band at most 3.16 mV (CI). With the gain trim alone the 10 seeds at tt
+       give 7.44 to 34.51 ppm/C (CI).
      - tc_two_trims_mismatch over 10 seeds at tt, ss_cold and ff_hot, and ``make mismatch``,
        which also records the five-step TC over 10 seeds at ss and ff.
 
 The cascode-bias source had 41 mV above saturation at ss, 125 C and 2.7 V, and TC code 31 lifts
 VCAS further. The bias stack now steps 1.2 times the bias leg's emitter voltage in place of 1.5
 times. The core bench prints the margin at code 31 (row cascode_bias_margin, 100 mV or more at
-every corner) and ``doc/crossings.md`` gives it at the crossings.
+every corner) and ``doc/crossings.md`` gives it at the crossings, where the least is 120 mV at
+ss, 125 C and 2.7 V.
 
 Error amplifier offset over 10 seeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -309,3 +318,7 @@ V(INP) - V(INN) that holds the output at VCORE.
 
 Over 200 seeds of the same bench the sigma is 2.69 mV before and 0.66 mV after. The offset without
 mismatch is the same on every part and the gain trim removes it.
+
+The base-current replica now returns that current. The core bench prints what still flows
+through the divider: -0.40 nA at -40 C and -0.64 nA at 125 C at tt, against 32 and 151 nA of base
+current, and at most 2.5 nA at ss and ff (CI).

@@ -104,59 +104,91 @@ Every figure below is from one CI run, described under
 ss_cold (slow process, 2.7 V, -40 C) and ff_hot (fast process, 3.6 V, 125 C). Rows that the
 specification sets at one corner have one entry, and rows over mismatch give the least and the
 greatest of their seeds. In the source column, "macro" means the core, error amplifier, start-up,
-level shifter and buffer as schematics with estimated wire loads, with the trim array extracted
-from its layout. "RTL on the model" is the controller in Icarus around the real-number model, and
+level shifter, TC trim and buffer as schematics with estimated wire loads, with the trim array
+extracted from its layout. Every row runs at TC code 16 unless it names both trims. "RTL on the model" is the controller in Icarus around the real-number model, and
 "routed controller" is its netlist after the stock OpenROAD flow, timed with the kit's slow and
 fast Liberty.
 
 | Row | Figure | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function_tt | VREF after the controller's search, whole macro | 1.197 to 1.203 V | macro | 1.20037 |  |  |
-| function_corners | VREF after the search at each corner | 1.197 to 1.203 V | macro | 1.20037 | 1.20076 | 1.20057 |
-| trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | macro | 1.20037 | 1.19872 | 1.19997 |
-| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | macro | 1.19897 to 1.20046 |  |  |
-| trim_step | mean trim step | 2.0 to 3.0 mV | macro | 2.514 |  |  |
-| trim_span | span margin around 1.200 V | 0 mV or more | macro | 34.26 | 38.31 | 24.08 |
-| dnl | largest DNL | 0.5 LSB or less | macro | 0.0635 | 0.0637 | 0.0634 |
-| monotonic | smallest step | 0 mV or more | macro | 2.364 | 2.368 | 2.348 |
-| tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | macro | 9.46 | 26.93 | 27.83 |
-| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 7.10 to 25.50 |  |  |
-| psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | macro | 70.45 | 64.06 | 81.26 |
-| settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | macro | 14.76 | 22.99 | 11.40 |
-| overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | macro | 0.00142 | 0.00482 | 1.19 |
-| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 1.54 | 0.39 | 1.85 |
-| startup_off | start-up injection once settled | 100 nA or less | macro | 4.3e-23 | 6.2e-32 | 1.6e-15 |
-| startup_recover | recovery from forced wrong states, worst | 50 us or less | macro | 8.64 | 16.06 | 4.63 |
-| vce_max | highest npn13G2 VCE during the ramp | 1.4 V or less | macro | 0.878 | 0.894 | 0.818 |
+| function_tt | VREF after the controller's search, whole macro | 1.197 to 1.203 V | macro | 1.20007 |  |  |
+| function_corners | VREF after the search at each corner | 1.197 to 1.203 V | macro | 1.20007 | 1.20077 | 1.19902 |
+| trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | macro | 1.20007 | 1.19923 | 1.20078 |
+| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | macro | 1.19888 to 1.20087 |  |  |
+| trim_step | mean trim step | 2.0 to 3.0 mV | macro | 2.509 |  |  |
+| trim_span | span margin around 1.200 V | 0 mV or more | macro | 33.81 | 30.71 | 37.71 |
+| dnl | largest DNL | 0.5 LSB or less | macro | 0.0644 | 0.0644 | 0.0643 |
+| monotonic | smallest step | 0 mV or more | macro | 2.357 | 2.363 | 2.345 |
+| tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | macro | 10.80 | 27.14 | 8.88 |
+| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 7.44 to 34.51 |  |  |
+| psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | macro | 70.35 | 63.88 | 83.08 |
+| settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | macro | 14.62 | 21.63 | 12.08 |
+| overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | macro | 3.9e-03 | 3.1e-03 | 2.0e+00 |
+| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 3.34 | 1.23 | 0.82 |
+| startup_off | start-up injection once settled | 100 nA or less | macro | 2.8e-23 | 4.1e-32 | 1.1e-15 |
+| startup_recover | recovery from forced wrong states, worst | 50 us or less | macro | 8.30 | 14.77 | 4.55 |
+| vce_max | highest npn13G2 VCE during the ramp | 1.4 V or less | macro | 0.768 | 0.826 | 0.699 |
 | startup_slow | settling after the end of a 1 ms ramp | 50 us or less | macro | 0 | 0 | 0 |
-| buffer_pm | buffer phase margin, 100 pF | 55 deg or more | macro | 82.06 | 82.50 | 81.38 |
-| core_pm | core loop phase margin | 55 deg or more | macro | 97.38 | 107.60 | 82.67 |
-| supply_current | supply current, VDD and VDDD | 120 uA or less | macro | 113.82 |  |  |
-| model_agreement | largest model error over the 32 codes | 1 mV or less | model against macro | 0.0203 |  |  |
+| buffer_pm | buffer phase margin, 100 pF | 55 deg or more | macro | 81.30 | 81.80 | 80.56 |
+| core_pm | core loop phase margin | 55 deg or more | macro | 86.12 | 94.63 | 68.43 |
+| supply_current | supply current, VDD and VDDD | 120 uA or less | macro | 113.61 |  |  |
+| model_agreement | largest model error over the 32 codes | 1 mV or less | model against macro | 0.0006 |  |  |
 | controller_bench | failed checks of the controller testbench | 0 | RTL on the model | 0 |  |  |
-| controller_cases | final codes searched and checked | 32 or more | RTL on the model | 32 |  |  |
+| controller_cases | final codes searched and checked | 32 or more | RTL on the model | 64 |  |  |
 | controller_reset | outputs unknown after reset | 0 | RTL in Icarus | 0 |  |  |
 | flow_routed | violations after detailed routing | 0 | routed controller | 0 |  |  |
-| flow_slack_slow | worst slack, slow corner, 5% derate | 0 ns or more | routed controller | 0.290 |  |  |
-| flow_slack_fast | worst slack, fast corner, 5% derate | 0 ns or more | routed controller | 0.123 |  |  |
-| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | macro | 0 |  |  |
-| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | macro | 0 |  |  |
-| tc_stretch | box TC (stretch) | 30 ppm/C or less | macro | 9.46 | 26.93 | 27.83 |
-| noise_stretch | output noise, 10 Hz to 100 kHz (stretch) | 40 uVrms or less | macro | 34.37 |  |  |
+| flow_slack_slow | worst slack, slow corner, 5% derate | 0 ns or more | routed controller | 0.267 |  |  |
+| flow_slack_fast | worst slack, fast corner, 5% derate | 0 ns or more | routed controller | 0.113 |  |  |
+| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | macro | no figure (pending) |  |  |
+| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | macro | no figure (pending) |  |  |
+| tc_stretch | box TC (stretch) | 30 ppm/C or less | macro | 10.80 | 27.14 | 8.88 |
+| noise_stretch | output noise, 10 Hz to 100 kHz (stretch) | 40 uVrms or less | macro | 34.54 |  |  |
+| controller_two_trims | final gain and TC codes searched and checked | 64 or more | RTL on the model | 64 |  |  |
+| function_two_trims | VREF after the TC search and the gain search, whole macro | 1.197 to 1.203 V | macro | 1.20052 |  |  |
+| model_tc_agreement | largest model error over the 32 TC codes at gain code 16 | 1 mV or less | model against macro | 0.0039 |  |  |
+| ea_offset | error amplifier input offset, 10 mismatch seeds at tt | -2.1 to 2.1 mV | amplifier | -1.12 to 1.05 |  |  |
+| cascode_bias_margin | XMPCAS VDS - VDSAT at TC code 31 | 0.1 V or more | macro | 0.903 | 0.365 | 1.033 |
+| supply_two_trims | supply current with both trims | 113.82 uA or less | macro | 113.61 |  |  |
+| tc_two_trims | box TC after both trims | 15 ppm/C or less | macro | 7.67 | 8.28 | 7.66 |
+| tc_two_trims_mismatch | the same TC, 10 mismatch seeds at each corner | 15 ppm/C or less | macro | 6.75 to 10.73 | 6.59 to 11.54 | 6.83 to 12.05 |
+| vref_band | largest VREF - 1.200 V, -40 to 125 C, after both trims | 3.6 mV or less | macro | 0.96 | 1.15 | 1.13 |
+| vref_band_mismatch | the same band, 10 mismatch seeds at each corner | 3.6 mV or less | macro | 0.77 to 2.81 | 0.87 to 3.16 | 0.92 to 2.66 |
+| tc_code_monotonic | smallest VREF step over the 32 TC codes | 0 mV or more | macro | 1.942 | 1.935 | 1.949 |
+| tc_two_trims_stretch | box TC after both trims (stretch) | 6 ppm/C or less | macro | 7.67 |  |  |
 | array_dnl | largest DNL of the tap voltage over the 32 codes | 0.5 LSB or less | extracted array | 0.0043 | 0.0022 | 0.0020 |
 | own_lub | N+ area outside NWell beyond 20 um of a substrate tie | 0 | drawn array | 0 |  |  |
 | own_wide_spacing | wide-metal spacing faults | 0 | drawn array | 0 |  |  |
 
-The rows overshoot_fast_ramp, overshoot_slow_ramp, tc_mismatch, psrr_wrong_state and psrr_nodeset
-are the project's own, from its design reviews. The rows of trimmed_27c and tc at ss_cold and
-ff_hot are taken at 27 C with that corner's process and supply. The noise is an estimate from
-.noise. Supply current includes the trim pins' VDDD current.
+The rows overshoot_fast_ramp, overshoot_slow_ramp, tc_mismatch, psrr_wrong_state, psrr_nodeset
+and every row from controller_two_trims down are the project's own, from its design reviews. The
+rows of trimmed_27c, tc and those after both trims at ss_cold and ff_hot are taken at 27 C with
+that corner's process and supply, and the TC bench after both trims sweeps -40 to 125 C itself.
+The noise is an estimate from .noise. Supply current includes the trim pins' VDDD current.
+
+psrr_wrong_state and psrr_nodeset have no figure. Their bench could not solve the operating point
+that starts from VCORE at VDD and VB at 0.8 VDD once the base-current replica was in, and both
+rows are on the pending list. The recovery from the forced wrong states in a transient
+(startup_recover) is met at every corner.
+
+After both trims the box TC is 7.7, 8.3 and 7.7 ppm/C at tt, ss_cold and ff_hot, and VREF stays
+within 1.2 mV of 1.200 V from -40 to 125 C. Over 10 mismatch seeds at each corner the TC is at
+most 12.1 ppm/C and the band at most 3.2 mV. The core's own curvature is most of what is left.
+With the gain trim alone (TC code 16) the TC is 10.8, 27.1 and 8.9 ppm/C at the three corners,
+and 7.4 to 34.5 ppm/C over 10 seeds at tt. The five-step TC over 10 seeds at ss and ff is in
+`doc/mismatch.md`; on the design before the TC trim, 10 such seeds at ss_cold reached 69.6 ppm/C,
+above the specification's 60 ppm/C, so a part that needs the TC limit at the slow corner must take
+both trims.
 
 ## Typical curves
 
-VREF against temperature at the code that the search finds at 27 C, from the tc bench:
+VREF against temperature at the gain code that the search finds at 27 C, TC code 16, from the tc
+bench:
 
 ![VREF against temperature](plots/vref_temperature.png)
+
+VREF against temperature after the TC search and the gain search at 27 C, from the tc2 bench:
+
+![VREF against temperature after both trims](plots/vref_temperature_two_trims.png)
 
 VREF against code at tt, transistors and the real-number model:
 
@@ -257,37 +289,45 @@ in for process and mismatch in the controller's testbench.
 
 | Parameter | Fit at tt | Unit |
 |---|---|---|
-| VG0 | 1.0532 | V |
-| VBE0 | 0.65286 | V |
-| ETA | 1.4197 | |
-| VPTAT0 | 0.38958 | V |
+| VG0 | 1.0533 | V |
+| VBE0 | 0.65299 | V |
+| ETA | 1.4176 | |
+| VPTAT0 | 0.39381 | V |
 | TNF | 1.5e-4 (kit) | 1/K |
-| RTOT | 544.56 | string units |
-| RB | 459.92 | string units |
-| KVDD | -4.91e-5 | 1/V |
+| RTOT | 552.43 | string units |
+| RB | 464.87 | string units |
+| TCR0 | 459.94 | tap units |
+| NRATIO | 8 (drawn) | |
+| KVDD | -1.47e-5 | 1/V |
 | VDD0 | 3.3 | V |
 
-At tt the model meets the transistors within 0.020 mV over the 32 codes (row model_agreement),
-0.64 mV over -40 to 125 C at code 16, and 0.015 mV over VDD from 2.7 to 3.6 V. A straight line
-through the same 32 codes misses them by 0.82 mV, so the 1/x law is needed to stay inside the
-1 mV agreement limit. The fitted RB and RTOT are effective values. They lie about 1% below the drawn
-465 and 554 units. The base current drawn from the tap is one likely cause, which was not checked
-on its own. The
-module's defaults are this fit, and the controller's testbench uses them.
+At tt the model meets the transistors within 0.0006 mV over the 32 codes (row model_agreement),
+0.004 mV over the 32 TC codes at gain code 16 (row model_tc_agreement), 0.49 mV over -40 to 125 C
+at code 16, and 0.001 mV over VDD from 2.7 to 3.6 V. A straight line through the same 32 codes
+misses them by 0.82 mV, so the 1/x law is needed to stay inside the 1 mV agreement limit. RB and
+RTOT now lie within 0.3% of the drawn 465 and 554 units, since the replica returns the bases'
+current to VB. The fitted TCR0 is 3% below the drawn 473, and the tap heads and the switch
+resistance in the unselected branches were not checked as causes. The module's defaults are a fit
+at tt made on the circuit before the last change to the error amplifier, within 0.1% of the table,
+and the controller's testbench uses them.
 
 ## Where the figures come from
 
 The electrical table, the model fit and the plots come from `.ci/run` in a clean clone of
-revision def8e61, which ran `make test` (the unit tests, then `signoff run` on
+revision ae45896, which ran `make test` (the unit tests, then `signoff run` on
 `signoff/trim_array.toml` and `signoff/heron_trim.toml`) and then `make plots` on the same runs.
-Both configurations ended in `SIGNOFF PASS`. The plots above are copies of that run's
-`build/plots`, drawn by `scripts/plot_datasheet.py` from the tables that the tc, model, startup,
-psrr and noise benches leave in `build/signoff/heron_trim/spec`.
+trim_array ended in `SIGNOFF PASS` and heron_trim in `SIGNOFF FAIL`, on its two wrong-state rows
+alone (psrr_wrong_state and psrr_nodeset), which were then put on the pending list. The plots above are copies of that run's `build/plots`, drawn by
+`scripts/plot_datasheet.py` from the tables that the tc, tc2, model, startup, psrr and noise
+benches leave in `build/signoff/heron_trim/spec`.
 
-The settling time of a code step is not a row and CI does not run its bench. It comes from
-`signoff sim signoff/heron_trim.toml codestep --corner tt`, `--corner ss_cold` and
-`--corner ff_hot` on revision def8e61, with the same netlists (extracted array, other blocks
-schematic).
+The settling times of code steps are not rows and CI does not run their benches. They come from
+`signoff sim signoff/heron_trim.toml codestep` and `tccodestep` at tt, ss_cold and ff_hot on the
+circuits of ae45896, with the same netlists (extracted array, other blocks schematic), as the
+table under Production trim names.
 
-The crossings of the ranges and the 100-seed mismatch record are in `doc/crossings.md` and
+V_TC comes from scratch ngspice DC sweeps of 27 to 57 C at TC codes 11 to 21 at tt, ss and ff,
+each at its corner's supply, on the schematic of the same core.
+
+The crossings of the ranges and the mismatch record are in `doc/crossings.md` and
 `doc/mismatch.md`.

@@ -219,3 +219,12 @@ The same deck with the code held ran through, and so did the gain-code step. The
 B-source bit drivers of the shared pin include, whose floor() terms follow the moving code value.
 The TC code-step bench now drives each TCTRIM pin from its own PWL source through 1 kOhm, and the
 step settles in 5.4 to 6.2 us at ss_cold (scratch run of the bench's deck with those sources).
+
+## Operating point lost from the high nodeset
+With the replica in, the wrong_state bench stops at tt: from the nodeset with VCORE at VDD and VB
+at 0.8 VDD, gmin stepping, source stepping and the transient operating point all fail (CI run of
+ae45896). The same deck with the replica's devices removed converges (scratch run). A likely cause, not yet
+checked, is a loop that the replica closes: with VB high, QX draws a large current, QR's base
+takes its share of it from MPD, and MPM returns 19 times that into VB. In transient runs from the forced
+wrong states the macro recovers at every corner (row startup_recover). No fix is in the design
+yet, and psrr_nodeset and psrr_wrong_state are on the pending list.
