@@ -14,7 +14,8 @@ Rt0 0 trim0 1k
 
 * Step the TC code from 16 to 0, up to 31 and back to 0, 40 us apart
 * The bits have their own PWL sources with 10 ns edges. The B-source drivers of the other benches
-* stop this transient at ss_cold with a collapsed time step as soon as their input moves.
+* stop this transient at ss_cold with a collapsed time step as soon as their input moves, and
+* the 0 to 31 step needs the looser truncation error and the 10 ns limit.
 Vk4 k4 0 pwl(0 {vddd} 20u {vddd} 20.01u 0 60u 0 60.01u {vddd} 100u {vddd} 100.01u 0)
 Vk3 k3 0 pwl(0 0 60u 0 60.01u {vddd} 100u {vddd} 100.01u 0)
 Vk2 k2 0 pwl(0 0 60u 0 60.01u {vddd} 100u {vddd} 100.01u 0)
@@ -28,11 +29,11 @@ Rk0 k0 tctrim0 1k
 
 .include $ROOT/benches/include/opcheck.inc
 
-.option chgtol=1e-16
+.option chgtol=1e-16 trtol=1
 .save v(vref)
 
 .control
-tran 20n 140u 0 50n
+tran 20n 140u 0 10n
 
 * Stop when the transient did not reach its end
 let time_end = time[length(time) - 1]

@@ -249,12 +249,15 @@ half a gain step, as in the gain-only procedure below.
 The controller samples cmp at the last clock of each compare through its two-flop synchroniser,
 so VREF must have settled and the comparator must have decided within WAIT - 2 clocks. The table
 gives the time from a code step until VREF stays within 0.25 mV of its final value, with 100 pF on
-VREF (codestep and tccodestep benches, macro). A TC step settles faster than a gain step at the
-corners where both were run. At WAIT = 20 the clock period must be at least (7.4 us + the
-comparator's delay) / 18, which allows up to about 2.4 MHz, and at 1 MHz both searches take about
-206 us.
+VREF (codestep and tccodestep benches, macro). A TC step settles faster than a gain step at every
+corner. At WAIT = 20 the clock period must be at least (6.7 us + the comparator's delay) / 18,
+which allows up to about 2.6 MHz, and at 1 MHz both searches take about 206 us.
 
-SETTLE_TABLE
+| Corner | Gain 16 to 0 | Gain 0 to 31 | Gain 31 to 0 | TC 16 to 0 | TC 0 to 31 | TC 31 to 0 |
+|---|---|---|---|---|---|---|
+| tt | 3.55 us | 4.04 us | 4.00 us | 3.06 us | 3.03 us | 3.46 us |
+| ss_cold | 5.74 us | 6.63 us | 6.52 us | 5.02 us | 5.06 us | 5.68 us |
+| ff_hot | 2.06 us | 2.31 us | 2.31 us | 1.54 us | 1.49 us | 1.81 us |
 
 The gain search alone, with the TC code left at 16, is the five-step procedure of the first
 release and keeps its figures (rows function_tt to tc_mismatch above). Use it for parts that need

@@ -215,10 +215,11 @@ at 38.7 C.
 A step of the TC code stopped the code-step transient at ss_cold with a collapsed time step in Q1,
 within a microsecond of the step and before any bit had changed, with or without a tighter charge
 tolerance, a looser truncation error, a 10 ns step limit or a ramp through the codes in between.
-The same deck with the code held ran through, and so did the gain-code step. The cause is the
-B-source bit drivers of the shared pin include, whose floor() terms follow the moving code value.
-The TC code-step bench now drives each TCTRIM pin from its own PWL source through 1 kOhm, and the
-step settles in 5.4 to 6.2 us at ss_cold (scratch run of the bench's deck with those sources).
+The same deck with the code held ran through, and so did the gain-code step. With each TCTRIM pin
+driven from its own PWL source in place of the B-source bit drivers of the shared pin include, the
+16 to 0 step ran, but the 0 to 31 step still stopped the same way unless the truncation error was
+loosened (trtol=1) and the step held to 10 ns. The bench now has both, and it is not a row. The
+cause inside the core was not found.
 
 ## Operating point lost from the high nodeset
 With the replica in, the wrong_state bench stops at tt: from the nodeset with VCORE at VDD and VB
