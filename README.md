@@ -135,8 +135,12 @@ takes the trial code before its last clear (controller_bench), two tap wires of 
 crossed (tc_code_monotonic), and two tap wires swapped in the layout script (LVS of the array).
 `signoff/pending` lists the two wrong-state rows and the missed stretch row.
 
-The crossings of the ranges are recorded in `doc/crossings.md` and the TC over mismatch in
-`doc/mismatch.md`, both from `make crossings` and `make mismatch` on the circuits of ae45896.
+The crossings of the ranges are recorded in `doc/crossings.md` (every row met at all eight
+crossings, the cascode-bias margin at least 120 mV) and the TC over mismatch in `doc/mismatch.md`
+(after both trims, 6.75 to 10.73 ppm/C over 10 seeds at tt; with the gain trim alone, 9.3 to
+54.0 ppm/C over 10 seeds at ss and 6.8 to 25.0 ppm/C at ff). Both were run on the circuits of
+ae45896; the mismatch run's revision carried uncommitted edits to documents only. The mismatch
+record was run with 10 seeds a corner, not the 100 that `make mismatch` takes by default.
 
 ## Layout
 

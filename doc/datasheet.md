@@ -174,10 +174,12 @@ After both trims the box TC is 7.7, 8.3 and 7.7 ppm/C at tt, ss_cold and ff_hot,
 within 1.2 mV of 1.200 V from -40 to 125 C. Over 10 mismatch seeds at each corner the TC is at
 most 12.1 ppm/C and the band at most 3.2 mV. The core's own curvature is most of what is left.
 With the gain trim alone (TC code 16) the TC is 10.8, 27.1 and 8.9 ppm/C at the three corners,
-and 7.4 to 34.5 ppm/C over 10 seeds at tt. The five-step TC over 10 seeds at ss and ff is in
-`doc/mismatch.md`; on the design before the TC trim, 10 such seeds at ss_cold reached 69.6 ppm/C,
-above the specification's 60 ppm/C, so a part that needs the TC limit at the slow corner must take
-both trims.
+and 7.4 to 34.5 ppm/C over 10 seeds at tt. With the gain trim alone, 10 seeds at ss
+process and 2.7 V give 9.3 to 54.0 ppm/C and 10 seeds at ff process and 3.6 V give 6.8 to
+25.0 ppm/C (`doc/mismatch.md`). That is inside the specification's 60 ppm/C, but with a mean of
+33.0 and a sigma of 13.7 ppm/C at ss about one part in ten would still exceed it, as 10 seeds at
+ss_cold did on the design before the TC trim (up to 69.6 ppm/C). A part that must meet the TC limit
+at the slow corner should therefore take both trims.
 
 ## Typical curves
 
