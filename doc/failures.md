@@ -224,8 +224,10 @@ cause inside the core was not found.
 ## Operating point lost from the high nodeset
 With the replica in, the wrong_state bench stops at tt: from the nodeset with VCORE at VDD and VB
 at 0.8 VDD, gmin stepping, source stepping and the transient operating point all fail (CI run of
-ae45896). The same deck with the replica's devices removed converges (scratch run). A likely cause, not yet
-checked, is a loop that the replica closes: with VB high, QX draws a large current, QR's base
-takes its share of it from MPD, and MPM returns 19 times that into VB. In transient runs from the forced
+ae45896). The same deck with the replica's devices removed converges (scratch run), and so does the deck with
+only MPM removed, which leaves VREF at 1.2076 V without stepping (scratch run). The cause is the
+loop that MPM closes: with VB high, QX draws a large current, QR's base takes its share of it from
+MPD, and MPM returns 19 times that into VB. A fix must bound that return in the wrong state, for
+example by limiting MPD's current, without changing it near the operating point. In transient runs from the forced
 wrong states the macro recovers at every corner (row startup_recover). No fix is in the design
 yet, and psrr_nodeset and psrr_wrong_state are on the pending list.
