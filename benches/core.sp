@@ -47,7 +47,7 @@ let beta2 = v(@q.x1.xref.xcore.xq2_a1.xq1.qnpn13g2[ic]) / v(@q.x1.xref.xcore.xq2
 * Base current left to the divider
 * The bases on VB (Q1, Q2, Q3 and the replica's copy QX) less what the replica's mirror returns
 let bases = 32 * v(@q.x1.xref.xcore.xq1_b2.xq1.qnpn13g2[ib]) + 256 * v(@q.x1.xref.xcore.xq2_a1.xq1.qnpn13g2[ib])
-+ + 4 * v(@q.x1.xref.xcore.xq3a.qnpn13g2[ib]) + 2 * v(@q.x1.xref.xcore.xqxa.qnpn13g2[ib])
++ + 4 * v(@q.x1.xref.xcore.xq3a.qnpn13g2[ib]) + 4 * v(@q.x1.xref.xcore.xqxa.qnpn13g2[ib])
 let divider = (bases - abs(v(@n.x1.xref.xcore.xmpm.nsg13_hv_pmos[ids]))) * 1e9
 let divider_cold_na = divider[0]
 let divider_hot_na = divider[length(divider) - 1]

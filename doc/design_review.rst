@@ -320,5 +320,7 @@ Over 200 seeds of the same bench the sigma is 2.69 mV before and 0.66 mV after. 
 mismatch is the same on every part and the gain trim removes it.
 
 The base-current replica now returns that current. The core bench prints what still flows
-through the divider: -0.40 nA at -40 C and -0.64 nA at 125 C at tt, against 32 and 151 nA of base
-current, and at most 2.5 nA at ss and ff (CI).
+through the divider: 0.44 nA at -40 C and 3.27 nA at 125 C at tt, against 33 and 155 nA of base
+current (``signoff sim`` of the core bench at tt on the circuits of ae45896, schematic). The CI run
+and ``doc/crossings.md`` give smaller figures, because the bench then counted two units of the
+replica's copy QX where there are four.
