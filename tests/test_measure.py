@@ -230,6 +230,13 @@ class TcSearchTest(unittest.TestCase):
         self.assertEqual(measure.search_code(values, 1.1945), 15)
         self.assertEqual(measure.search_code(values, 1.20125), 19)
 
+    def test_v_tc_matches_the_two_trim_bench(self):
+        # V_TC is written twice, here and as a deck parameter of the whole-macro bench
+        deck = (ROOT / "benches" / "trim2.sp").read_text()
+        found = [line.split("=", 1)[1] for line in deck.splitlines() if line.startswith(".param vtc=")]
+        self.assertEqual(len(found), 1)
+        self.assertEqual(float(found[0]), measure.V_TC)
+
     def test_v_tc_on_a_rising_table(self):
         values = measure.read_code_table(case("tccodes_step_late.txt"))
         self.assertLess(values[0], measure.V_TC)
