@@ -4,8 +4,6 @@ Temperature sweep at the searched code
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
-.include $ROOT/benches/include/opcheck.inc
-
 .control
 * TC code 16 unless the caller sets tc_trim_code
 if $?tc_trim_code = 0
@@ -16,8 +14,9 @@ alter vtccode dc = $tc_trim_code
 * Sweep up and down from 27 C at the searched code
 alter vcode dc = $&gain_code
 save v(vref) @q.x1.xref.xcore.xq1_b2.xq1.qnpn13g2[ib] @q.x1.xref.xcore.xq2_a1.xq1.qnpn13g2[ib]
-+ @q.x1.xref.xcore.xq3a.qnpn13g2[ib]
++ @q.x1.xref.xcore.xq3a.qnpn13g2[ib] @n.x1.xref.xsu.xmk.nsg13_hv_nmos[ids] @n.x1.xref.xsu.xmkc.nsg13_hv_nmos[ids]
 dc temp 27 125 7
+.include $ROOT/benches/include/sweepcheck.inc
 let hot = v(vref)
 let base_hot = 32 * v(@q.x1.xref.xcore.xq1_b2.xq1.qnpn13g2[ib]) + 256 * v(@q.x1.xref.xcore.xq2_a1.xq1.qnpn13g2[ib])
 + + 4 * v(@q.x1.xref.xcore.xq3a.qnpn13g2[ib])

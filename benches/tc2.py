@@ -10,46 +10,23 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import heron_bench as bench  # noqa: E402
 import heron_measure as measure  # noqa: E402
 
-ECHO = ("opcheck:", "tc:", "codes:", "tccodes:", "codepoint:")
-
-
-def point_probe(work, gain_code=None, tc_code=None):
-    """VREF at one code of a search, from a deck that solves that code alone."""
-    def probe(code):
-        gain, tc = (code, tc_code) if gain_code is None else (gain_code, code)
-        name = f"point_g{gain}_t{tc}"
-        output = bench.simulate_checked(work, name, bench.compose(
-            "codepoint.sp", f".param gain_code={gain}\n.param tc_trim_code={tc}"), ECHO)
-        return measure.codepoint_vref(output, f"{name}.log")
-    return probe
+ECHO = ("opcheck:", "tc:", "codes:", "tccodes:")
 
 
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    sample = os.environ.get("SIGNOFF_SEED", "")
 
-    # Search the TC code at gain code 16
-    # A corner run sweeps all 32 TC codes for the monotonicity row. A mismatch sample solves only
-    # the five codes that the search tries, because each TC code costs a gmin-stepped solution.
-    if sample:
-        print(f"tc2: mismatch sample {sample}, both searches by their five compares, no TC-code sweep",
-              flush=True)
-        tc_values = None
-        tc_code = measure.search_code_by(point_probe(work, gain_code=16), measure.V_TC)
-    else:
-        bench.simulate_checked(work, "tccodes", bench.compose("tccodes.sp", ".param gain_code=16"), ECHO)
-        tc_values = measure.read_code_table(work / "tccodes.txt")
-        tc_code = measure.search_code(tc_values, measure.V_TC)
+    # Search the TC code at gain code 16 on a walk of the 32 TC codes
+    bench.simulate_checked(work, "tccodes", bench.compose("tccodes.sp", ".param gain_code=16"), ECHO)
+    tc_values = measure.read_code_table(work / "tccodes.txt")
+    tc_code = measure.search_code(tc_values, measure.V_TC)
     print(f"tc2: TC search picks code {tc_code} against {measure.V_TC:g} V", flush=True)
 
     # Search the gain code at that TC code
-    if sample:
-        code = measure.search_code_by(point_probe(work, tc_code=tc_code))
-    else:
-        # The alter sits in a control block of its own ahead of the deck's, so it holds from the first operating point on.
-        at_tc_code = f".control\nalter vtccode dc = {tc_code}\n.endc"
-        bench.simulate_checked(work, "codes", bench.compose("codes.sp", at_tc_code), ECHO)
-        code = measure.search_code(measure.read_code_table(work / "codes.txt"))
+    # The alter sits in a control block of its own ahead of the deck's, so it holds from the first operating point on.
+    at_tc_code = f".control\nalter vtccode dc = {tc_code}\n.endc"
+    bench.simulate_checked(work, "codes", bench.compose("codes.sp", at_tc_code), ECHO)
+    code = measure.search_code(measure.read_code_table(work / "codes.txt"))
     print(f"tc2: gain search picks code {code}", flush=True)
 
     # Sweep temperature at both codes
@@ -62,8 +39,7 @@ def main():
     measure.print_figure("tc_ppm", measure.box_tc_ppm(temps, values))
     measure.print_figure("band_mv", measure.band_mv(temps, values))
     measure.print_figure("zero_slope_c", measure.zero_slope_c(temps, values))
-    if tc_values is not None:
-        measure.print_figure("tc_step_min_mv", measure.step_min_mv(tc_values))
+    measure.print_figure("tc_step_min_mv", measure.step_min_mv(tc_values))
     return 0
 
 

@@ -5,39 +5,36 @@ DC sweep of the 32 TC codes
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
-.include $ROOT/benches/include/opcheck.inc
-
 .control
-* Hold the gain code, then sweep up and down from TC code 16
+* Hold the gain code, then walk the TC code from 16 down to 0 and back up to 31
 alter vcode dc = $&gain_code
-dc vtccode 16 31 1
-let up = v(vref)
-let up_vb = v(x1.xref.vb)
-set upplot = $curplot
-dc vtccode 16 0 -1
-let down = v(vref)
-let down_vb = v(x1.xref.vb)
-set downplot = $curplot
+save v(vref) v(x1.xref.vb) @n.x1.xref.xsu.xmk.nsg13_hv_nmos[ids] @n.x1.xref.xsu.xmkc.nsg13_hv_nmos[ids]
+dc vtcwalk 0 47 1
+.include $ROOT/benches/include/sweepcheck.inc
 
-* Stop when a half of the sweep ends early
-let up_points = length({$upplot}.up)
-let down_points = length({$downplot}.down)
-if up_points < 16 | down_points < 17
-  echo "tccodes: sweep short, $&up_points of 16 points up and $&down_points of 17 down, no table"
+* Stop when the walk ends early
+let walk = v(vref)
+let walk_vb = v(x1.xref.vb)
+set walkplot = $curplot
+let points = length(walk)
+if points < 48
+  echo "tccodes: walk short, $&points of 48 points, no table"
   quit 1
 end
 
-* Join both halves in code order
+* Take codes 16 to 0 from the way down and 17 to 31 from the way up
 setplot new
 let code = vector(32)
 let vref_code = vector(32)
 let vb_code = vector(32)
 let k = 0
-while k < 16
-  let vref_code[k] = {$downplot}.down[16 - k]
-  let vref_code[k + 16] = {$upplot}.up[k]
-  let vb_code[k] = {$downplot}.down_vb[16 - k]
-  let vb_code[k + 16] = {$upplot}.up_vb[k]
+while k < 32
+  let index = 16 + k
+  if k < 17
+    let index = 16 - k
+  end
+  let vref_code[k] = {$walkplot}.walk[index]
+  let vb_code[k] = {$walkplot}.walk_vb[index]
   let k = k + 1
 end
 setscale code
