@@ -29,9 +29,9 @@ spice/tc_trim.spice: scripts/gen_tc_trim.py scripts/gen_trim_array.py Makefile
 # Trim array layout, drawn for the same unit counts
 layout: build/gds/trim_array.gds
 
-build/gds/trim_array.gds: scripts/draw_trim_array.py Makefile
+build/gds/trim_array.gds: layout/trim_array.py layout/kit.py Makefile
 	mkdir -p build/gds
-	$(PYTHON_EXE) scripts/draw_trim_array.py --nt $(TRIM_NT) --nb $(TRIM_NB) -o $@
+	$(PYTHON_EXE) layout/trim_array.py --nt $(TRIM_NT) --nb $(TRIM_NB) -o $@
 
 # Picture of the layout for the documents
 plot: build/gds/trim_array.gds

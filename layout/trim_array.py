@@ -6,33 +6,12 @@ import math
 import os
 import sys
 
-import klayout.db as db
-
-sys.modules["pya"] = db
-_PYCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path += [_PYCELLS, os.path.join(_PYCELLS, "pycell4klayout-api", "source", "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from kit import CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, THICKGATEOX, VIA1
+from kit import VIA, WIRE, Drawing
 
 BITS = 5
 TAPS = 1 << BITS
 STRING = TAPS - 1
-
-# Layers (sg13g2.map)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-THICKGATEOX = (44, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2), METAL5: (67, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25)}
 
 # Resistor grid in um; the rppd unit spans -0.2..2.2 by -0.61..3.81
 PITCH_X = 3.2
@@ -43,12 +22,8 @@ HEAD_TOP = (3.33, 3.63)
 HEAD_X = (0.02, 1.98)
 BODY_WIDTH = 2.0
 
-# Wires in um
-WIRE = 0.3
+# Channel tracks in um
 TRACK = 0.6
-VIA = 0.19
-PAD = 0.29
-WIDE_PAD = 0.4
 
 # Tap tree in um; the first level has two columns, even taps in the first and odd taps in the
 # second, raised by ODD_RAISE, with one row of each per TREE_PITCH
@@ -65,51 +40,6 @@ PMOS_Y = 1.82
 TIE_X = -2.2
 WELL_TIE_X = 6.9
 COLUMN_WIDTH = 12.5
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("trim_array")
-        self.layers = {}
-
-    def layer(self, spec):
-        if spec not in self.layers:
-            self.layers[spec] = self.layout.layer(*spec)
-        return self.layers[spec]
-
-    def box(self, spec, x1, y1, x2, y2):
-        self.top.shapes(self.layer(spec)).insert(
-            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def hwire(self, spec, x1, x2, y, width=WIRE):
-        self.box(spec, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-    def vwire(self, spec, x, y1, y2, width=WIRE):
-        self.box(spec, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
-
-    def pad(self, spec, x, y, size=PAD):
-        self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via(self, x, y, lower, upper):
-        # Stack vias from Metal(lower) to Metal(upper) with a pad on every level
-        metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
-        vias = [VIA1, VIA2, VIA3, VIA4]
-        for level in range(lower, upper):
-            self.pad(vias[level - 1], x, y, VIA)
-            self.pad(metals[level - 1], x, y, PAD if level == 1 else WIDE_PAD)
-            self.pad(metals[level], x, y, WIDE_PAD)
-
-    def label(self, spec, x, y, text):
-        self.pad(PIN[spec], x, y, 0.2)
-        self.top.shapes(self.layer(TEXT[spec])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-    def pcell(self, name, params):
-        return self.layout.create_cell(name, "SG13_dev", params)
-
-    def place(self, cell, x, y):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
 
 
 def pairs_of_rows(count):
@@ -155,7 +85,7 @@ def units_in_row(kind, count):
 
 
 def draw(top_units, bottom_units):
-    drawing = Drawing()
+    drawing = Drawing("trim_array")
     rows, pairs = floor_plan(top_units, bottom_units)
     unit = drawing.pcell("rppd", {"w": "2u", "l": "3.2u", "b": 0})
     rt_rows = sorted(row for row, (kind, _) in rows.items() if kind == "RT" and row > 0)
@@ -427,9 +357,9 @@ def draw(top_units, bottom_units):
                 drawing.label(METAL4, x0 + x, tree_top - 0.5, name)
 
         # Substrate tie strip on the left, well tie strip on the right
-        strip(drawing, "ptap1", x0 + TIE_X, tree_bottom, 1.0, tree_top - tree_bottom)
+        drawing.strip("ptap1", x0 + TIE_X, tree_bottom, 1.0, tree_top - tree_bottom)
         well_low = low_y + PMOS_Y - 1.0
-        strip(drawing, "ntap1", x0 + WELL_TIE_X, well_low, 1.0, vdd_y + 0.5 - well_low)
+        drawing.strip("ntap1", x0 + WELL_TIE_X, well_low, 1.0, vdd_y + 0.5 - well_low)
         drawing.box(NWELL, x0 + PMOS_X - 0.62, well_low - 0.7, x0 + WELL_TIE_X + 1.7, vdd_y + 1.2)
         drawing.via(x0 + WELL_TIE_X + 0.5, vdd_y, 1, 2)
         drawing.box(THICKGATEOX, x0 - 0.6, low_y - 1.0, x0 + WELL_TIE_X + 2.0, vdd_y + 1.5)
@@ -464,19 +394,12 @@ def draw(top_units, bottom_units):
     return drawing
 
 
-def strip(drawing, name, x, y, width, height):
-    # Tie strip from the kit's cell, snapped to the 10 nm grid
-    width, height = round(width, 2), round(height, 2)
-    cell = drawing.pcell(name, {"w": f"{width:.2f}u", "l": f"{height:.2f}u"})
-    drawing.place(cell, round(x, 3), round(y, 3))
-
-
 def tie_ring(drawing, x1, y1, x2, y2, width):
     # Four ptap strips, apart at the corners, under a continuous Metal1 ring
-    strip(drawing, "ptap1", x1, y1, x2 - x1, width)
-    strip(drawing, "ptap1", x1, y2 - width, x2 - x1, width)
-    strip(drawing, "ptap1", x1, y1 + width + 0.5, width, y2 - y1 - 2 * width - 1.0)
-    strip(drawing, "ptap1", x2 - width, y1 + width + 0.5, width, y2 - y1 - 2 * width - 1.0)
+    drawing.strip("ptap1", x1, y1, x2 - x1, width)
+    drawing.strip("ptap1", x1, y2 - width, x2 - x1, width)
+    drawing.strip("ptap1", x1, y1 + width + 0.5, width, y2 - y1 - 2 * width - 1.0)
+    drawing.strip("ptap1", x2 - width, y1 + width + 0.5, width, y2 - y1 - 2 * width - 1.0)
     for x_a, y_a, x_b, y_b in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
                                (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
         drawing.box(METAL1, x_a + 0.08, y_a + 0.08, x_b - 0.08, y_b - 0.08)

@@ -150,7 +150,7 @@ The trim array is 210 by 142 um. Its 554 rppd units sit in 19 rows of 33 with a 
 dummies. The 31 string units fill the middle row, and the RT and RB units fill row pairs placed
 symmetrically about it, so that a linear gradient cancels to first order in each kind. The tap
 tree stands beside the array in six columns, each with its own substrate and well ties.
-`scripts/draw_trim_array.py` draws it from the kit's PCells, and `make layout` writes
+`layout/trim_array.py` draws it from the kit's PCells, and `make layout` writes
 `build/gds/trim_array.gds`.
 
 ## Ports and trim
