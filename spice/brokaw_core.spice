@@ -117,6 +117,9 @@ XMC3 PB VCAS Q3C VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u 
 * alone, so MPD's current is the base current of four units. MPM copies it into VB, and the
 * divider carries almost none of the bases' current, whose rise with temperature no
 * single-temperature trim can remove.
+* MPM returns its current through the diode MPK, which takes MPM's headroom once VB rises to about
+* VDD - 1.2 V. Above that the return falls as VB rises. Without MPK, QX's current and MPM's return
+* grew together with VB and held it up, and the operating point was lost from the high wrong state.
 XQXA XC VB E VSS npn13G2 Nx=1 selft=0 $ same VBE and density as Q1, 2.4 uA into R1
 XQXB XC VB E VSS npn13G2 Nx=1 selft=0
 XQXC XC VB E VSS npn13G2 Nx=1 selft=0
@@ -128,7 +131,8 @@ XQRC RC RB RE VSS npn13G2 Nx=1 selft=0
 XQRD RC RB RE VSS npn13G2 Nx=1 selft=0
 XMPC RC RC VDD VDD sg13_hv_pmos w=24u l=1u ng=2 as=5.6p ad=3.36p ps=35.2u pd=17.7u $ near MPD's current density, so QR's VCE is about its own VBE
 XMPD RB RB VDD VDD sg13_hv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ carries only QR's base current, a few nA, small so that its gate settles within microseconds
-XMPM VB RB VDD VDD sg13_hv_pmos w=11.4u l=2u ng=19 as=2.17p ad=2.17p ps=22.9u pd=22.9u $ 19 fingers of MPD's size, for the bases of Q1, Q2, Q3 and QX
+XMPM MK RB VDD VDD sg13_hv_pmos w=11.4u l=2u ng=19 as=2.17p ad=2.17p ps=22.9u pd=22.9u $ 19 fingers of MPD's size, for the bases of Q1, Q2, Q3 and QX
+XMPK VB VB MK VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bulk on VDD, so its body effect holds MK about 1.05 V above VB, which still leaves MPM 0.62 V of VDS at ss_cold
 
 * PMOS mirrors, long L for matching
 XMP3 PB PB VDD VDD sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u $ 4 uA diode, long L against mismatch of the bias copies

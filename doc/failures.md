@@ -229,5 +229,42 @@ only MPM removed, which leaves VREF at 1.2076 V without stepping (scratch run). 
 loop that MPM closes: with VB high, QX draws a large current, QR's base takes its share of it from
 MPD, and MPM returns 19 times that into VB. A fix must bound that return in the wrong state, for
 example by limiting MPD's current, without changing it near the operating point. In transient runs from the forced
-wrong states the macro recovers at every corner (row startup_recover). No fix is in the design
-yet, and psrr_nodeset and psrr_wrong_state are on the pending list.
+wrong states the macro recovers at every corner (row startup_recover).
+
+MPM now returns its current through MPK, a diode-connected 1u/1u PMOS with its bulk on VDD. Its
+VSG of about 1.05 V takes MPM's headroom away once VB rises to about VDD - 1.2 V, so above that
+level the return falls as VB rises and the loop turns negative. From the high nodeset the
+operating point is then found by Newton alone at tt, and by gmin stepping at ss_cold and ff_hot.
+Near the operating point MPK only lowers MPM's VDS (from 2.26 to 1.23 V at tt), which lowers the
+return by about 0.8%, and it draws no supply current of its own.
+
+Two other forms failed at tt. A 3 MOhm rhigh resistor in series with MPM's drain still lost the
+point (scratch ngspice run, schematic, trim array extracted). A cascode with its gate on VCORE,
+which cuts the return only while VCORE is near VDD, found the point only through the transient
+operating point, and the psrr deck then printed 63.5 dB against 70.3 dB from the plain start
+(`signoff sim` of wrong_state at tt, schematic, trim array extracted). ngspice keeps the matrix of
+the transient op for the analysis that follows, so a point found that way is no base for an AC
+run. The unchanged design fails the same way in a rerun of that bench, where the AC analysis
+reached its own operating point through the transient op and printed 63.4 dB.
+
+The figures below come from one `signoff sim` per bench and corner with MPK in place, schematic
+with the trim array extracted. The divider's current before the change is 0.44 and 3.27 nA at tt
+(design review), 0.61 and 3.86 nA at ss_cold and 0.46 and 2.95 nA at ff_hot (scratch ngspice runs
+of the core deck, schematic with the trim array extracted).
+
+| figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| nodeset_shift_db (wrong_state) | 0 | 0 | 0 |
+| forced_figures (wrong_state) | 0 | 0 | 0 |
+| divider_cold_na (core, -40 C) | 0.76 | 1.14 | 0.65 |
+| divider_hot_na (core, 125 C) | 4.18 | 5.45 | 3.48 |
+| settle_us (recover) | 8.27 | 14.77 | 4.52 |
+| settle_us (startup) | 14.61 | 21.62 | 12.07 |
+| overshoot_mv (startup) | 0.003 | 0.003 | 2.19 |
+| psrr_db (psrr) | 70.30 | 63.85 | 82.98 |
+| idd_ua (supply) | 113.61 | | |
+| pm_deg (core_loop) | | | 68.42 |
+| tc_ppm (tc, code 14) | 10.86 | | |
+
+The ten mismatch seeds of the tc bench at tt gave 7.97 to 34.78 ppm/C, against 7.44 to 34.51 ppm/C
+before the change (README).
