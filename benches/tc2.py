@@ -10,16 +10,26 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import heron_bench as bench  # noqa: E402
 import heron_measure as measure  # noqa: E402
 
-ECHO = ("opcheck:", "tc:", "codes:", "tccodes:")
+ECHO = ("opcheck:", "tc:", "codes:", "codepoint:")
+
+
+def tc_probe(work):
+    """VREF at one TC code and gain code 16, from a deck that solves that code alone."""
+    def probe(code):
+        name = f"point_t{code}"
+        output = bench.simulate_checked(work, name, bench.compose(
+            "codepoint.sp", f".param gain_code=16\n.param tc_trim_code={code}"), ECHO)
+        return measure.codepoint_vref(output, f"{name}.log")
+    return probe
 
 
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
-    # Search the TC code at gain code 16 on a walk of the 32 TC codes
-    bench.simulate_checked(work, "tccodes", bench.compose("tccodes.sp", ".param gain_code=16"), ECHO)
-    tc_values = measure.read_code_table(work / "tccodes.txt")
-    tc_code = measure.search_code(tc_values, measure.V_TC)
+    # Search the TC code at gain code 16 by its five compares
+    # A TC-code step costs a gmin-stepped solution, as a fresh operating point does, so the search
+    # solves the five codes that it tries and no more. The whole table is the tcsteps bench's.
+    tc_code = measure.search_code_by(tc_probe(work), measure.V_TC)
     print(f"tc2: TC search picks code {tc_code} against {measure.V_TC:g} V", flush=True)
 
     # Search the gain code at that TC code
@@ -39,7 +49,6 @@ def main():
     measure.print_figure("tc_ppm", measure.box_tc_ppm(temps, values))
     measure.print_figure("band_mv", measure.band_mv(temps, values))
     measure.print_figure("zero_slope_c", measure.zero_slope_c(temps, values))
-    measure.print_figure("tc_step_min_mv", measure.step_min_mv(tc_values))
     return 0
 
 

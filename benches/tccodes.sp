@@ -6,35 +6,40 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
 .control
-* Hold the gain code, then walk the TC code from 16 down to 0 and back up to 31
+* Hold the gain code, then sweep up and down from TC code 16
+* Each TC step falls back to gmin stepping (see doc/failures.md, slow DC solutions), and two
+* halves from code 16 have always reached both ends, where a walk through code 0 has not.
 alter vcode dc = $&gain_code
 save v(vref) v(x1.xref.vb) @n.x1.xref.xsu.xmk.nsg13_hv_nmos[ids] @n.x1.xref.xsu.xmkc.nsg13_hv_nmos[ids]
-dc vtcwalk 0 47 1
+dc vtccode 16 31 1
 .include $ROOT/benches/include/sweepcheck.inc
+let up = v(vref)
+let up_vb = v(x1.xref.vb)
+set upplot = $curplot
+dc vtccode 16 0 -1
+let down = v(vref)
+let down_vb = v(x1.xref.vb)
+set downplot = $curplot
 
-* Stop when the walk ends early
-let walk = v(vref)
-let walk_vb = v(x1.xref.vb)
-set walkplot = $curplot
-let points = length(walk)
-if points < 48
-  echo "tccodes: walk short, $&points of 48 points, no table"
+* Stop when a half of the sweep ends early
+let up_points = length({$upplot}.up)
+let down_points = length({$downplot}.down)
+if up_points < 16 | down_points < 17
+  echo "tccodes: sweep short, $&up_points of 16 points up and $&down_points of 17 down, no table"
   quit 1
 end
 
-* Take codes 16 to 0 from the way down and 17 to 31 from the way up
+* Join both halves in code order
 setplot new
 let code = vector(32)
 let vref_code = vector(32)
 let vb_code = vector(32)
 let k = 0
-while k < 32
-  let index = 16 + k
-  if k < 17
-    let index = 16 - k
-  end
-  let vref_code[k] = {$walkplot}.walk[index]
-  let vb_code[k] = {$walkplot}.walk_vb[index]
+while k < 16
+  let vref_code[k] = {$downplot}.down[16 - k]
+  let vref_code[k + 16] = {$upplot}.up[k]
+  let vb_code[k] = {$downplot}.down_vb[16 - k]
+  let vb_code[k + 16] = {$upplot}.up_vb[k]
   let k = k + 1
 end
 setscale code

@@ -12,11 +12,12 @@ import heron_measure as measure  # noqa: E402
 
 # Starting guesses in each wrong state
 # Zero state: no current anywhere, bases and collector bias at VSS, PMOS gates at VDD.
-# High state: error-amplifier output and VCORE at VDD, bases far above the collectors.
+# High state: error-amplifier output and VCORE (one net at the top) at VDD, bases far above the
+# collectors.
 NODESETS = {
     "zero": ".nodeset v(vref)=0 v(x1.vcore)=0 v(x1.xref.vb)=0 v(x1.xref.vcas)=0 "
-            "v(x1.xref.sense)=0 v(x1.xref.ib_buf)={supply} v(x1.xref.ib_ea)=0",
-    "high": ".nodeset v(x1.vcore)={supply} v(x1.xref.eaout)={supply} v(x1.xref.vb)={base}",
+            "v(x1.xref.sense)=0 v(x1.ib_buf)={supply} v(x1.xref.ib_ea)=0",
+    "high": ".nodeset v(x1.vcore)={supply} v(x1.xref.vb)={base}",
 }
 
 # Bench sources that hold the macro in each wrong state

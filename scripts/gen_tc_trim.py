@@ -12,13 +12,10 @@ from gen_trim_array import BITS, TAPS, mos
 FIXED_UNIT = "rppd w=4u l=77u b=0"
 TAP_UNIT = "rppd w=32u l=10.2u b=0"
 
-# hv switch sizes in um
+# hv PMOS switch sizes in um
 SWITCH_W = 4.0
 SWITCH_L = 0.45
 SWITCH_NG = 1
-HOLD_W = 1.0
-HOLD_L = 0.45
-HOLD_NG = 1
 
 
 def load(side, collector, fixed_units):
@@ -37,7 +34,7 @@ def load(side, collector, fixed_units):
 
 
 def tree(side, sense, collector, reversed_code):
-    """Five levels of switches from the 32 taps to the sense output."""
+    """Five levels of PMOS switches from the 32 taps to the sense output."""
     prefix = side.lower()
     lines = []
 
@@ -56,21 +53,13 @@ def tree(side, sense, collector, reversed_code):
             out = node(level, index)
             lower, upper = node(level - 1, 2 * index), node(level - 1, 2 * index + 1)
 
-            # A PMOS conducts with its gate low, its NMOS half with the other gate high
-            # The NMOS half is nearly off at the taps' level. It keeps the node tied to a tap while
-            # both gates of a pair are high, as they can be during a code change, so the amplifier's
-            # input never floats (a floating tree node also stalled the DC solution of each TC step).
+            # A PMOS conducts with its gate low
             lower_gate, upper_gate = (f"TB{bit}", f"T{bit}") if reversed_code else (f"T{bit}", f"TB{bit}")
-            for branch, (tap, gate, other) in enumerate(((lower, lower_gate, upper_gate),
-                                                         (upper, upper_gate, lower_gate))):
+            for branch, (tap, gate) in enumerate(((lower, lower_gate), (upper, upper_gate))):
                 first = level == 1 and index == 0 and branch == 0
-                suffix = f"{side}{level}_{index}{'ab'[branch]}"
-                lines.append(mos(f"XP{suffix}", out, gate, tap, "VDD",
+                lines.append(mos(f"XP{side}{level}_{index}{'ab'[branch]}", out, gate, tap, "VDD",
                                  "sg13_hv_pmos", SWITCH_W, SWITCH_L, SWITCH_NG,
                                  "VSG above 1.5 V at the taps, carries no DC current" if first else ""))
-                lines.append(mos(f"XN{suffix}", out, other, tap, "VSS",
-                                 "sg13_hv_nmos", HOLD_W, HOLD_L, HOLD_NG,
-                                 "minimum size, adds little to the sense nodes' load" if first else ""))
     return lines
 
 

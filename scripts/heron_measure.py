@@ -213,6 +213,14 @@ def search_code_by(probe, threshold=THRESHOLD):
     return code
 
 
+def codepoint_vref(text, where="codepoint log"):
+    """VREF from the one line that the codepoint deck prints."""
+    found = re.findall(r"^codepoint: vref = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{where}: {len(found)} codepoint VREF lines, expected one")
+    return parse_number(found[0], where)
+
+
 def code_steps(vref_by_code):
     values = check_codes(vref_by_code)
     return values, [values[code + 1] - values[code] for code in range(CODES - 1)]

@@ -282,6 +282,16 @@ class ProbeSearchTest(unittest.TestCase):
             with self.subTest(bad=bad), self.assertRaises(measure.MeasureError):
                 measure.search_code_by(lambda code: bad, 1.2)
 
+    def test_codepoint_line(self):
+        self.assertEqual(measure.codepoint_vref("opcheck: x\ncodepoint: vref = 1.20425\n"), 1.20425)
+        for text in ("", "codepoint: vref = 1.2\ncodepoint: vref = 1.3\n", "codepoint: vref = nan\n",
+                     "codepoint: vref = 1.2x\n"):
+            with self.subTest(text=text), self.assertRaises(measure.MeasureError):
+                measure.codepoint_vref(text)
+
+
+class StepTest(unittest.TestCase):
+
     def test_smallest_step_in_both_orders(self):
         # 0.9 and 1.2 mV steps at codes 3 and 25, in either order
         for name in ("tccodes_step_early.txt", "tccodes_step_late.txt"):

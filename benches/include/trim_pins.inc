@@ -1,7 +1,7 @@
 * Trim pin drivers
 * The codes are the values of vcode and vtccode. Each bit follows VDDD and reaches its pin through 1 kOhm.
-* A walk source stepped from 0 to 47 takes its code from the preset 16 down to 0 and back up to 31,
-* so one DC sweep visits every code, each step a continuation of the last.
+* A walk source stepped from 0 to 47 takes the gain code from the preset 16 down to 0 and back up
+* to 31, so one DC sweep visits every code, each step a continuation of the last.
 Vcode codeset 0 dc 16
 Vcodewalk codewalk 0 dc 0
 Bcode vcode 0 V = abs(v(codeset) - v(codewalk))
@@ -15,9 +15,7 @@ Rt3 a3 trim3 1k
 Rt2 a2 trim2 1k
 Rt1 a1 trim1 1k
 Rt0 a0 trim0 1k
-Vtccode tcset 0 dc 16
-Vtcwalk tcwalk 0 dc 0
-Btccode vtccode 0 V = abs(v(tcset) - v(tcwalk))
+Vtccode vtccode 0 dc 16
 Bk4 k4 0 V = v(vddd) * (floor((v(vtccode) + 0.5) / 16) - 2 * floor((v(vtccode) + 0.5) / 32))
 Bk3 k3 0 V = v(vddd) * (floor((v(vtccode) + 0.5) / 8) - 2 * floor((v(vtccode) + 0.5) / 16))
 Bk2 k2 0 V = v(vddd) * (floor((v(vtccode) + 0.5) / 4) - 2 * floor((v(vtccode) + 0.5) / 8))

@@ -184,14 +184,41 @@ now 1.2 times, and XMPCAS keeps 127 mV at that corner at code 31 (scratch ngspic
 Q1's VCE falls by about 0.1 V, to 0.57 V there.
 
 ## Slow DC solutions
-Every DC point of the whole macro takes about 500 Newton iterations, because Newton fails within
-its limit and ngspice falls back to gmin stepping. A TC-code step takes about 1700. With the error
-amplifier, buffer, divider, tap trees and level shifter replaced by ideal parts, a point takes 16
-iterations. Adding the start-up alone brings back the fallback, and the fallback goes away when the
-start-up's release node has a 100 kOhm path to VSS, which the start-up cannot have. A single
-160 um pull-up in place of the four 40 um devices halves the count but does not cure it. No fix is
-in the design yet, so the TC-code sweep takes about 10 minutes at tt and the benches that need it
-are kept short.
+Every operating point of the whole macro takes about 1,500 Newton iterations, and every step of a
+TC-code sweep about 2,000, because Newton fails within its limit and ngspice falls back to dynamic
+gmin stepping. CI took 66 to 90 minutes, most of it in these fallbacks.
+
+A fresh operating point takes 1,000 to 1,600 iterations with every block, and with any one of the
+start-up, level shifter, TC tap trees, replica, buffer or extracted array replaced by ideal parts
+or removed (scratch runs of the tt psrr deck, schematic with the trim array extracted). A nodeset
+of every node at the solution solves it in 14 iterations, and leaving out only the error
+amplifier's internal nodes brings the fallback back, so Newton fails on the two-stage amplifier
+started from zero inside the loop. No circuit change was found for that.
+
+A step of the gain code solves by Newton in a few iterations. A step of the TC code falls back,
+and it solves at once when ideal drivers replace the level shifter's TC outputs. Ideal copies of
+those outputs still pass the shifter's Newton iterations on and still fall back, so the tap trees
+react to the shifter's intermediate states. The PMOS trees leave a node floating while both gates
+of a pair are high. Three changes to the trees were tried.
+- A minimum NMOS half on every switch, driven by the other gate. A walk of all 32 TC codes then
+  took about 1,800 iterations at tt in place of about 64,000, and solved at ss_cold and at ff,
+  125 C. At ff, 27 C and 3.6 V, where the tc2 and tcsteps rows search the TC code, steps of two or
+  more bits still fell back, a fresh operating point at TC code 24 took 38,545 iterations through
+  source stepping and the transient operating point, and the walk stopped at code 18. A 1u/2u
+  NMOS half did the same, and NMOS halves held off by their gates did not, so it is the NMOS
+  channel in the solved state.
+- Two series NMOS from each tree node to a tap, gated by both gates of its pair, which conduct
+  only while both gates are high. The fresh operating point at ff, 27 C and code 24 solved, but
+  walks at tt fell back again.
+- NMOS halves on the first level only, or on levels 2 to 5 only. Walks fell back at tt and at ff,
+  27 C.
+The trees are PMOS alone, as before. The benches avoid fresh operating points instead. A gain-code
+table is one DC sweep that walks from code 16 down to 0 and back up to 31, and its first point
+serves as the operating-point check, so it costs one gmin-stepped solution where it cost three. A
+TC-code table sweeps two halves from code 16, with the check on the first point. The TC searches
+of tc2 solve only the five codes that they try, the gain search walks the table, and the
+TC-code monotonicity row has a bench of its own (tcsteps), which is all that the TC-tap fault
+reruns.
 
 ## Core-loop margin lost to the larger input pair
 With the 80u/5u pair and the 8u/8u mirror the core loop's margin fell from 82.7 to 67.5 degrees at
