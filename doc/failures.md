@@ -212,7 +212,10 @@ of a pair are high. Three changes to the trees were tried.
   walks at tt fell back again.
 - NMOS halves on the first level only, or on levels 2 to 5 only. Walks fell back at tt and at ff,
   27 C.
-The trees are PMOS alone, as before. The benches avoid fresh operating points instead. A gain-code
+The trees are PMOS alone, as before. The configuration sets itl2 to 20, so a failing DC step and
+each gmin step give up sooner. A fresh operating point then takes about 1,000 iterations and a
+TC step about 1,070, with VREF the same to 1 uV (scratch runs at tt). The benches also avoid
+fresh operating points. A gain-code
 table is one DC sweep that walks from code 16 down to 0 and back up to 31, and its first point
 serves as the operating-point check, so it costs one gmin-stepped solution where it cost three. A
 TC-code table sweeps two halves from code 16, with the check on the first point. The TC searches
