@@ -13,7 +13,7 @@ import heron_bench as bench  # noqa: E402
 import heron_measure as measure  # noqa: E402
 import heron_model as model  # noqa: E402
 
-ECHO = ("opcheck:", "codes:", "tccodes:", "model:")
+ECHO = ("opcheck:", "codes:", "model:")
 REFERENCE_CODE = 16
 ORDER = ("VG0", "VBE0", "ETA", "VPTAT0", "TNF", "RTOT", "RB", "TCR0", "NRATIO", "KVDD", "VDD0")
 SOURCES = ["benches/model_tb.sv", "model/heron_trim_model.sv"]
@@ -79,8 +79,7 @@ def main():
     temps, vbes, _, temp_vrefs = model.read_columns(work / "model_temp.txt", 4)
     bench.simulate_checked(work, "supply", bench.compose("model_supply.sp"), ECHO)
     vdds, supply_vrefs = model.read_columns(work / "model_supply.txt", 2)
-    bench.simulate_checked(work, "tccodes", bench.compose("tccodes.sp", f".param gain_code={REFERENCE_CODE}"), ECHO)
-    tc_vrefs = measure.read_code_table(work / "tccodes.txt")
+    tc_vrefs = bench.tc_code_table(work, REFERENCE_CODE, ECHO)
 
     # Fit the model from those runs alone
     params = model.fit_model(codes, code_vrefs, temps, vbes, temp_vrefs,

@@ -10,15 +10,14 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import heron_bench as bench  # noqa: E402
 import heron_measure as measure  # noqa: E402
 
-ECHO = ("opcheck:", "tccodes:")
+ECHO = ("opcheck:",)
 
 
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
-    # Walk the TC codes at gain code 16
-    bench.simulate_checked(work, "tccodes", bench.compose("tccodes.sp", ".param gain_code=16"), ECHO)
-    values = measure.read_code_table(work / "tccodes.txt")
+    # Solve the 32 TC codes at gain code 16
+    values = bench.tc_code_table(work, 16, ECHO)
     measure.print_figure("step_min_mv", measure.step_min_mv(values))
     return 0
 

@@ -320,7 +320,65 @@ Over 200 seeds of the same bench the sigma is 2.69 mV before and 0.66 mV after. 
 mismatch is the same on every part and the gain trim removes it.
 
 The base-current replica now returns that current. The core bench prints what still flows
-through the divider: 0.44 nA at -40 C and 3.27 nA at 125 C at tt, against 33 and 155 nA of base
-current (``signoff sim`` of the core bench at tt on the circuits of ae45896, schematic). The CI run
-and ``doc/crossings.md`` give smaller figures, because the bench then counted two units of the
-replica's copy QX where there are four.
+through the divider: 0.76 nA at -40 C and 4.18 nA at 125 C at tt, against 33 and 155 nA of base
+current (``signoff sim`` of the core bench at tt, schematic). The replica's return passes a series
+PMOS diode (XMPK) that bounds it once VB is high, which lowered the return by 0.8% and raised these
+figures from 0.44 and 3.27 nA.
+
+Review of the drawn macro's plan
+--------------------------------
+
+The plan for drawing every block was read against the requirement, the signed-off netlists and
+the array's layout script, and case 20 comes from runs of the whole-macro deck of revision
+bda4207. Only case 20 has been worked on so far. The others wait for the blocks that they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20. One operating point of the whole macro costs about 1,500 Newton iterations, because
+       Newton fails and ngspice falls back to gmin stepping, and every TC-code step of a DC
+       sweep falls back too. CI took 66 minutes.
+     - high
+     - Bisection on the tt deck (scratch runs, in ``doc/failures.md`` under slow DC solutions)
+       found two causes. A fresh solution fails on the error amplifier's internal nodes started
+       from zero, and no circuit change was found for it. A TC step fails because the PMOS tap
+       trees leave a node floating while the level shifter's outputs pass through their
+       iterations. NMOS halves on the tree switches cured that at tt, ss_cold and ff 125 C but
+       stalled the solution at ff, 27 C and 3.6 V, so they were not kept. The benches now avoid
+       fresh solutions: a gain-code table is one DC sweep walking from code 16, the
+       operating-point check uses the sweep's first point, the TC searches of tc2 solve their
+       five codes only, tc_code_monotonic has its own bench (tcsteps) whose table is four
+       stretches run side by side, and the TC-code decks set itl2 to 20.
+     - CI's time in the README. The rows are unchanged in value (tc2, dac and tcsteps at the
+       three corners, ``signoff sim``).
+   * - 21. Metal in R1 and R2 and in the tap links is not negligible, and extraction shows none.
+     - high
+     - Not started. It comes with the drawn core and TC trim.
+     - Own rows r_link_imbalance and tap_link_imbalance, summed from the GDS.
+   * - 22. Benches probe devices inside blocks by instance name, which extraction renames, and
+       the extracted npn13G2 may lose selft=0.
+     - high
+     - Not started. The start-up's kick devices, the cascode-bias source, the amplifier's pair
+       and the npn units are still probed by name in opcheck.inc, sweepcheck.inc, core.sp and
+       tc.sp.
+     - Every macro bench on the extracted core, and a test that the extracted npn13G2 set
+       selft=0.
+   * - 23. Planted circuit faults patch spice files, so a fault in a drawn block is no longer
+       seen, and the top's estimated wire loads break its LVS.
+     - medium
+     - Not started. The wire loads are still in heron_ref.
+     - Every fault caught after drawing, and LVS of the top.
+   * - 24. A long route to a logic pin breaks the antenna rule.
+     - medium
+     - Belongs to the top assembly.
+     - Own antenna row on the top cell, and the LEF's antenna areas.
+   * - 25. The searched TC code sits near the bottom of its range at ss over mismatch, and no TC
+       search has run at the crossings.
+     - medium
+     - Not started. It waits for the curvature correction, which moves the centre again.
+     - TC codes at the crossings in ``doc/crossings.md`` and their spread in ``doc/mismatch.md``.

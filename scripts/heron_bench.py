@@ -45,11 +45,59 @@ def simulate(work, name, text, echo=("opcheck:",)):
     return result.returncode, output
 
 
+def simulate_parallel(work, decks, echo=("opcheck:",)):
+    """Run several decks at once, one ngspice process each, and return their logs by name."""
+    running = {}
+    for name, text in decks:
+        deck = pathlib.Path(work) / f"{name}.sp"
+        deck.write_text(text)
+        print(f"{name}: running ngspice", flush=True)
+        log = open(deck.with_suffix(".log"), "w")
+        running[name] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=log,
+                                          stderr=subprocess.STDOUT), log)
+    outputs = {}
+    failed = []
+    for name, (process, log) in running.items():
+        code = process.wait()
+        log.close()
+        output = (pathlib.Path(work) / f"{name}.log").read_text(errors="replace")
+        for line in output.splitlines():
+            if line.startswith(echo):
+                print(f"{name}: {line}", flush=True)
+        if code != 0 or re.search(r"^Error", output, re.M):
+            failed.append(name)
+        outputs[name] = output
+    if failed:
+        raise DeckError(f"{', '.join(failed)}: ngspice failed, see the logs in {work}")
+    return outputs
+
+
 def simulate_checked(work, name, text, echo=("opcheck:",)):
     code, output = simulate(work, name, text, echo)
     if code != 0 or re.search(r"^Error", output, re.M):
         raise DeckError(f"{name}: ngspice failed, see {pathlib.Path(work) / (name + '.log')}")
     return output
+
+
+# TC-code stretches of a table, each solved from its first code
+# Every TC step falls back to gmin stepping, so four stretches side by side take a quarter of the
+# time of one sweep, at the cost of three more fresh solutions.
+TC_STRETCHES = ((16, 23, 1), (24, 31, 1), (15, 8, -1), (7, 0, -1))
+
+
+def tc_code_table(work, gain_code, echo=("opcheck:",)):
+    """VREF at each of the 32 TC codes at one gain code, in code order."""
+    decks = []
+    for first, last, step in TC_STRETCHES:
+        name = f"tcsegment_{first}_{last}"
+        extra = (f".param gain_code={gain_code} tc_first={first} tc_last={last} tc_step={step}\n"
+                 f".control\nset table_file = {name}.txt\n.endc")
+        decks.append((name, compose("tcsegment.sp", extra)))
+    simulate_parallel(work, decks, echo + ("tcsegment:",))
+    rows = []
+    for name, _ in decks:
+        rows += measure.read_table(pathlib.Path(work) / f"{name}.txt")
+    return measure.code_table(rows, "TC-code stretches")
 
 
 def run_main(main):

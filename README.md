@@ -199,7 +199,8 @@ bench on 10 seeds at ss and ff. `make plot` redraws the layout picture.
 | model/ | the real-number model of VREF |
 | flow/ | the controller's flow configuration, constraints, routing tracks and timing scripts |
 | benches/ | ngspice testbenches, one a row group, the command benches and the crossing corners |
-| scripts/ | the trim array and TC trim netlist generators, the trim array's layout script, the rule check, the measurements, the model fit, the records, the plots and the flow script |
+| layout/ | one drawing script a block (the trim array today) and `kit.py`, which loads the kit's PCells and the npn13G2 cell for them |
+| scripts/ | the trim array and TC trim netlist generators, the rule check, the measurements, the model fit, the records, the plots and the flow script |
 | signoff/ | both configurations, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | the datasheet and its plots, the design review, the design failures, the crossings and mismatch records, the layout picture |

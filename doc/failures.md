@@ -212,16 +212,17 @@ of a pair are high. Three changes to the trees were tried.
   walks at tt fell back again.
 - NMOS halves on the first level only, or on levels 2 to 5 only. Walks fell back at tt and at ff,
   27 C.
-The trees are PMOS alone, as before. The configuration sets itl2 to 20, so a failing DC step and
-each gmin step give up sooner. A fresh operating point then takes about 1,000 iterations and a
-TC step about 1,070, with VREF the same to 1 uV (scratch runs at tt). The benches also avoid
-fresh operating points. A gain-code
-table is one DC sweep that walks from code 16 down to 0 and back up to 31, and its first point
-serves as the operating-point check, so it costs one gmin-stepped solution where it cost three. A
-TC-code table sweeps two halves from code 16, with the check on the first point. The TC searches
-of tc2 solve only the five codes that they try, the gain search walks the table, and the
-TC-code monotonicity row has a bench of its own (tcsteps), which is all that the TC-tap fault
-reruns.
+The trees are PMOS alone, as before. The TC-code decks (tcsegment, codepoint) set itl2 to 20, so a
+failing DC step and each gmin step give up sooner. A fresh operating point then takes about 1,000
+iterations and a TC step about 1,070, with VREF the same to 1 uV (scratch runs at tt). The same
+limit for every deck stopped the wrong-state bench's solution from the high nodeset, whose gmin
+stepping needs the default (CI run of e8f0b50, stopped). The benches also avoid fresh operating
+points. A gain-code table is one DC sweep that walks from code 16 down to 0 and back up to 31, and
+its first point serves as the operating-point check, so it costs one gmin-stepped solution where it
+cost three. A TC-code table is four stretches of eight codes, each solved from its first code and
+run side by side. The TC searches of tc2 solve only the five codes that they try, the gain search
+walks the table, and the TC-code monotonicity row has a bench of its own (tcsteps), which is all
+that the TC-tap fault reruns.
 
 ## Core-loop margin lost to the larger input pair
 With the 80u/5u pair and the 8u/8u mirror the core loop's margin fell from 82.7 to 67.5 degrees at
