@@ -30,51 +30,54 @@ def compose(deck, extra="", netlist=None):
                       f".include {netlist or os.environ['SIGNOFF_NETLIST']}", extra, body])
 
 
-def simulate(work, name, text, echo=("opcheck:",)):
-    """Run one deck in batch mode and return its exit code and log."""
+def start(work, name, text):
+    """Write one deck and start ngspice on it in batch mode, with its log beside it."""
     deck = pathlib.Path(work) / f"{name}.sp"
     deck.write_text(text)
     print(f"{name}: running ngspice", flush=True)
-    with open(deck.with_suffix(".log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=log,
-                                stderr=subprocess.STDOUT, check=False)
-    output = deck.with_suffix(".log").read_text(errors="replace")
+    log = open(deck.with_suffix(".log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=log,
+                               stderr=subprocess.STDOUT)
+    return process, log
+
+
+def finish(work, name, process, log, echo):
+    """Wait for a started deck, echo its lines that start with echo, and return its code and log."""
+    code = process.wait()
+    log.close()
+    output = (pathlib.Path(work) / f"{name}.log").read_text(errors="replace")
     for line in output.splitlines():
         if line.startswith(echo):
             print(f"{name}: {line}", flush=True)
-    return result.returncode, output
+    return code, output
+
+
+def failed(code, output):
+    return code != 0 or re.search(r"^Error", output, re.M) is not None
+
+
+def simulate(work, name, text, echo=("opcheck:",)):
+    """Run one deck in batch mode and return its exit code and log."""
+    return finish(work, name, *start(work, name, text), echo)
 
 
 def simulate_parallel(work, decks, echo=("opcheck:",)):
     """Run several decks at once, one ngspice process each, and return their logs by name."""
-    running = {}
-    for name, text in decks:
-        deck = pathlib.Path(work) / f"{name}.sp"
-        deck.write_text(text)
-        print(f"{name}: running ngspice", flush=True)
-        log = open(deck.with_suffix(".log"), "w")
-        running[name] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=log,
-                                          stderr=subprocess.STDOUT), log)
+    started = [(name, *start(work, name, text)) for name, text in decks]
     outputs = {}
-    failed = []
-    for name, (process, log) in running.items():
-        code = process.wait()
-        log.close()
-        output = (pathlib.Path(work) / f"{name}.log").read_text(errors="replace")
-        for line in output.splitlines():
-            if line.startswith(echo):
-                print(f"{name}: {line}", flush=True)
-        if code != 0 or re.search(r"^Error", output, re.M):
-            failed.append(name)
-        outputs[name] = output
-    if failed:
-        raise DeckError(f"{', '.join(failed)}: ngspice failed, see the logs in {work}")
+    bad = []
+    for name, process, log in started:
+        code, outputs[name] = finish(work, name, process, log, echo)
+        if failed(code, outputs[name]):
+            bad.append(name)
+    if bad:
+        raise DeckError(f"{', '.join(bad)}: ngspice failed, see the logs in {work}")
     return outputs
 
 
 def simulate_checked(work, name, text, echo=("opcheck:",)):
     code, output = simulate(work, name, text, echo)
-    if code != 0 or re.search(r"^Error", output, re.M):
+    if failed(code, output):
         raise DeckError(f"{name}: ngspice failed, see {pathlib.Path(work) / (name + '.log')}")
     return output
 
