@@ -350,7 +350,7 @@ bda4207. Only case 20 has been worked on so far. The others wait for the blocks 
        trees leave a node floating while the level shifter's outputs pass through their
        iterations. NMOS halves on the tree switches cured that at tt, ss_cold and ff 125 C but
        stalled the solution at ff, 27 C and 3.6 V, so they were not kept. The benches now avoid
-       fresh solutions: a gain-code table is one DC sweep walking from code 16, the
+       fresh solutions: a gain-code table sweeps two halves from code 16, the
        operating-point check uses the sweep's first point, the TC searches of tc2 solve their
        five codes only, tc_code_monotonic has its own bench (tcsteps) whose table is four
        stretches run side by side, and the TC-code decks set itl2 to 20.

@@ -1,10 +1,6 @@
 * Trim pin drivers
 * The codes are the values of vcode and vtccode. Each bit follows VDDD and reaches its pin through 1 kOhm.
-* A walk source stepped from 0 to 47 takes the gain code from the preset 16 down to 0 and back up
-* to 31, so one DC sweep visits every code, each step a continuation of the last.
-Vcode codeset 0 dc 16
-Vcodewalk codewalk 0 dc 0
-Bcode vcode 0 V = abs(v(codeset) - v(codewalk))
+Vcode vcode 0 dc 16
 Bt4 a4 0 V = v(vddd) * (floor((v(vcode) + 0.5) / 16) - 2 * floor((v(vcode) + 0.5) / 32))
 Bt3 a3 0 V = v(vddd) * (floor((v(vcode) + 0.5) / 8) - 2 * floor((v(vcode) + 0.5) / 16))
 Bt2 a2 0 V = v(vddd) * (floor((v(vcode) + 0.5) / 4) - 2 * floor((v(vcode) + 0.5) / 8))

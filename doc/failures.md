@@ -217,12 +217,15 @@ failing DC step and each gmin step give up sooner. A fresh operating point then 
 iterations and a TC step about 1,070, with VREF the same to 1 uV (scratch runs at tt). The same
 limit for every deck stopped the wrong-state bench's solution from the high nodeset, whose gmin
 stepping needs the default (CI run of e8f0b50, stopped). The benches also avoid fresh operating
-points. A gain-code table is one DC sweep that walks from code 16 down to 0 and back up to 31, and
-its first point serves as the operating-point check, so it costs one gmin-stepped solution where it
-cost three. A TC-code table is four stretches of eight codes, each solved from its first code and
-run side by side. The TC searches of tc2 solve only the five codes that they try, the gain search
-walks the table, and the TC-code monotonicity row has a bench of its own (tcsteps), which is all
-that the TC-tap fault reruns.
+points. A gain-code table sweeps two halves from code 16, and the first point of the first half
+serves as the operating-point check, so it costs two gmin-stepped solutions where it cost three. A
+single walk from 16 down to 0 and back up to 31, through a B-source that folds a walk source onto
+the code, cost one, but that B-source in the shared pin drivers made the wrong-state bench's gmin
+stepping from the high nodeset fail again (CI run of 620194a, 6.76 dB of psrr shift), and it passes
+with plain pin drivers. A TC-code table is four stretches of eight codes, each solved from its
+first code and run side by side. The TC searches of tc2 solve only the five codes that they try,
+the gain search reads the gain-code table, and the TC-code monotonicity row has a bench of its own (tcsteps),
+which is all that the TC-tap fault reruns.
 
 ## Core-loop margin lost to the larger input pair
 With the 80u/5u pair and the 8u/8u mirror the core loop's margin fell from 82.7 to 67.5 degrees at
