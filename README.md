@@ -45,14 +45,14 @@ that array as extracted from its layout.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of revision ae45896, which ran
-`signoff run` on both configurations. trim_array ended in `SIGNOFF PASS`. heron_trim ended in
-`SIGNOFF FAIL`, because its wrong_state bench could not solve the operating point from one of its
-wrong states (rows psrr_wrong_state and psrr_nodeset). Those two rows were put on
-`signoff/pending` after that run, so the same run would now end in `SIGNOFF OPEN`; CI was not run
-again on that change. Every other row was met, and all four planted faults of heron_trim were
-caught. The run took 69 minutes on 8 cores, above the 30 minutes aimed at, and the 30 mismatch runs of
-tc2 and the TC-code sweeps are most of it (see doc/failures.md, slow DC solutions). The corners are
+Every figure below comes from one run of `.ci/run` in a clean clone of revision fdd4bdf, which ran
+`signoff run` on both configurations. trim_array and heron_trim both ended in `SIGNOFF PASS`. Every
+row was met but the stretch row of the TC after both trims, and all five planted faults were
+caught. The run took 58 minutes on 8 cores, above the 30 minutes aimed at. One operating
+point of the whole macro from scratch takes about 1,500 Newton iterations and 15 to 20 s on one
+thread at tt (ngspice `rusage` in a scratch run of the psrr deck), and each TC-code step as many
+again, so the 33 runs of tc2, the TC-code tables and the trim transients are most of CI (see
+`doc/failures.md`, slow DC solutions). The corners are
 tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 125 C). In the source column, "macro"
 means the whole macro with the trim array extracted from its drawn layout (capacitance only) and
 the core, TC trim, error amplifier, start-up, level shifter and buffer as schematics with estimated
@@ -62,50 +62,50 @@ wire loads. "RTL on the model" is the controller in Icarus around the real-numbe
 
 | Row | Figure | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function_tt | VREF after the controller's search, whole macro | 1.197 to 1.203 V | macro | 1.20007 |  |  |
-| function_corners | VREF after the search at each corner | 1.197 to 1.203 V | macro | 1.20007 | 1.20077 | 1.19902 |
-| trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | macro | 1.20007 | 1.19923 | 1.20078 |
-| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | macro | 1.19888 to 1.20087 |  |  |
+| function_tt | VREF after the controller's search, whole macro | 1.197 to 1.203 V | macro | 1.20009 |  |  |
+| function_corners | VREF after the search at each corner | 1.197 to 1.203 V | macro | 1.20009 | 1.20078 | 1.19904 |
+| trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | macro | 1.20009 | 1.19926 | 1.20079 |
+| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | macro | 1.19905 to 1.20053 |  |  |
 | trim_step | mean trim step | 2.0 to 3.0 mV | macro | 2.509 |  |  |
-| trim_span | span margin around 1.200 V | 0 mV or more | macro | 33.81 | 30.71 | 37.71 |
-| dnl | largest DNL | 0.5 LSB or less | macro | 0.0644 | 0.0644 | 0.0643 |
+| trim_span | span margin around 1.200 V | 0 mV or more | macro | 33.80 | 30.70 | 37.73 |
+| dnl | largest DNL | 0.5 LSB or less | macro | 0.0643 | 0.0644 | 0.0643 |
 | monotonic | smallest step | 0 mV or more | macro | 2.357 | 2.363 | 2.345 |
-| tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | macro | 10.80 | 27.14 | 8.88 |
-| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 7.44 to 34.51 |  |  |
-| psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | macro | 70.35 | 63.88 | 83.08 |
-| settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | macro | 14.62 | 21.63 | 12.08 |
-| overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | macro | 3.9e-03 | 3.1e-03 | 2.0e+00 |
-| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 3.34 | 1.23 | 0.82 |
+| tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | macro | 10.86 | 27.33 | 8.84 |
+| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 7.97 to 34.78 |  |  |
+| psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | macro | 70.30 | 63.85 | 82.98 |
+| settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | macro | 14.61 | 21.62 | 12.07 |
+| overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | macro | 0.0034 | 0.0025 | 2.191 |
+| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 3.353 | 1.230 | 0.823 |
 | startup_off | start-up injection once settled | 100 nA or less | macro | 2.8e-23 | 4.1e-32 | 1.1e-15 |
-| startup_recover | recovery from forced wrong states, worst | 50 us or less | macro | 8.30 | 14.77 | 4.55 |
+| startup_recover | recovery from forced wrong states, worst | 50 us or less | macro | 8.27 | 14.77 | 4.52 |
 | vce_max | highest npn13G2 VCE during the ramp | 1.4 V or less | macro | 0.768 | 0.826 | 0.699 |
-| startup_slow | settling after the end of a 1 ms ramp | 50 us or less | macro | 0 | 0 | 0 |
+| startup_slow | settling after the end of a 1 ms ramp | 50 us or less | macro | 0.00 | 0.00 | 0.00 |
 | buffer_pm | buffer phase margin, 100 pF | 55 deg or more | macro | 81.30 | 81.80 | 80.56 |
-| core_pm | core loop phase margin | 55 deg or more | macro | 86.12 | 94.63 | 68.43 |
+| core_pm | core loop phase margin | 55 deg or more | macro | 86.11 | 94.60 | 68.42 |
 | supply_current | supply current, VDD and VDDD | 120 uA or less | macro | 113.61 |  |  |
-| model_agreement | largest model error over the 32 codes | 1 mV or less | model against macro | 0.0006 |  |  |
+| model_agreement | largest model error over the 32 codes | 1 mV or less | model against macro | 0.0008 |  |  |
 | controller_bench | failed checks of the controller testbench | 0 | RTL on the model | 0 |  |  |
 | controller_cases | final codes searched and checked | 32 or more | RTL on the model | 64 |  |  |
 | controller_reset | outputs unknown after reset | 0 | RTL in Icarus | 0 |  |  |
 | flow_routed | violations after detailed routing | 0 | routed controller | 0 |  |  |
 | flow_slack_slow | worst slack, slow corner, 5% derate | 0 ns or more | routed controller | 0.267 |  |  |
 | flow_slack_fast | worst slack, fast corner, 5% derate | 0 ns or more | routed controller | 0.113 |  |  |
-| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | macro | no figure (pending) |  |  |
-| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | macro | no figure (pending) |  |  |
-| tc_stretch | box TC (stretch) | 30 ppm/C or less | macro | 10.80 | 27.14 | 8.88 |
-| noise_stretch | output noise, 10 Hz to 100 kHz (stretch) | 40 uVrms or less | macro | 34.54 |  |  |
+| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | macro | 0 |  |  |
+| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | macro | 0.00 |  |  |
+| tc_stretch | box TC (stretch) | 30 ppm/C or less | macro | 10.86 | 27.33 | 8.84 |
+| noise_stretch | output noise, 10 Hz to 100 kHz (stretch) | 40 uVrms or less | macro | 34.51 |  |  |
 | controller_two_trims | final gain and TC codes searched and checked | 64 or more | RTL on the model | 64 |  |  |
-| function_two_trims | VREF after the TC search and the gain search, whole macro | 1.197 to 1.203 V | macro | 1.20052 |  |  |
-| model_tc_agreement | largest model error over the 32 TC codes at gain code 16 | 1 mV or less | model against macro | 0.0039 |  |  |
-| ea_offset | error amplifier input offset, 10 mismatch seeds at tt | -2.1 to 2.1 mV | amplifier | -1.12 to 1.05 |  |  |
+| function_two_trims | VREF after the TC search and the gain search, whole macro | 1.197 to 1.203 V | macro | 1.20054 |  |  |
+| model_tc_agreement | largest model error over the 32 TC codes at gain code 16 | 1 mV or less | model against macro | 0.0040 |  |  |
+| ea_offset | error amplifier input offset, 10 mismatch seeds at tt | -2.1 to 2.1 mV | amplifier | -1.123 to 1.053 |  |  |
 | cascode_bias_margin | XMPCAS VDS - VDSAT at TC code 31 | 0.1 V or more | macro | 0.903 | 0.365 | 1.033 |
 | supply_two_trims | supply current with both trims | 113.82 uA or less | macro | 113.61 |  |  |
-| tc_two_trims | box TC after both trims | 15 ppm/C or less | macro | 7.67 | 8.28 | 7.66 |
-| tc_two_trims_mismatch | the same TC, 10 mismatch seeds at each corner | 15 ppm/C or less | macro | 6.75 to 10.73 | 6.59 to 11.54 | 6.83 to 12.05 |
-| vref_band | largest VREF - 1.200 V, -40 to 125 C, after both trims | 3.6 mV or less | macro | 0.96 | 1.15 | 1.13 |
-| vref_band_mismatch | the same band, 10 mismatch seeds at each corner | 3.6 mV or less | macro | 0.77 to 2.81 | 0.87 to 3.16 | 0.92 to 2.66 |
-| tc_code_monotonic | smallest VREF step over the 32 TC codes | 0 mV or more | macro | 1.942 | 1.935 | 1.949 |
-| tc_two_trims_stretch | box TC after both trims (stretch) | 6 ppm/C or less | macro | 7.67 |  |  |
+| tc_two_trims | box TC after both trims | 15 ppm/C or less | macro | 7.72 | 8.38 | 7.69 |
+| tc_two_trims_mismatch | the same TC, 10 mismatch seeds at each corner | 15 ppm/C or less | macro | 6.82 to 9.76 | 7.44 to 9.23 | 6.79 to 9.49 |
+| vref_band | largest VREF - 1.200 V, -40 to 125 C, after both trims | 3.6 mV or less | macro | 0.949 | 1.184 | 1.121 |
+| vref_band_mismatch | the same band, 10 mismatch seeds at each corner | 3.6 mV or less | macro | 0.771 to 2.888 | 1.039 to 2.882 | 0.725 to 1.411 |
+| tc_code_monotonic | smallest VREF step over the 32 TC codes | 0 mV or more | macro | 1.942 | 1.936 | 1.949 |
+| tc_two_trims_stretch | box TC after both trims (stretch) | 6 ppm/C or less | macro | 7.72 |  |  |
 
 The drawn array alone is judged by `signoff run signoff/trim_array.toml` on its extracted netlist,
 which also runs the kit's DRC (no violation) and LVS (678 devices and 14 ports match).
@@ -124,23 +124,23 @@ corner's process and supply, and the tc2 bench then sweeps -40 to 125 C itself. 
 current includes the trim pins' VDDD current. The noise is an estimate from .noise.
 
 After both trims the TC search picked codes 15, 12 and 17 and the gain search code 15 at tt,
-ss_cold and ff_hot, and VREF's zero slope sat at 40.5, 43.8 and 40.7 C. The production threshold
+ss_cold and ff_hot, and VREF's zero slope sat at 40.7, 44.4 and 40.9 C. The production threshold
 V_TC is 1.2045 V. The core's own curvature is most of the 7.7 ppm/C left at tt, so the stretch row
-of 6 ppm/C is missed. With the gain trim alone the TC is 27.1 ppm/C at ss_cold and up to
-34.5 ppm/C over the 10 seeds at tt.
+of 6 ppm/C is missed. With the gain trim alone the TC is 27.3 ppm/C at ss_cold and up to
+34.8 ppm/C over the 10 seeds at tt.
 
 Five planted faults are caught, each by its row: crossed level-shifter outputs of bits 3 and 2
 (monotonic), swapped true and complement outputs of bit 0 (model_agreement), a fuse register that
 takes the trial code before its last clear (controller_bench), two tap wires of a TC tap tree
 crossed (tc_code_monotonic), and two tap wires swapped in the layout script (LVS of the array).
-`signoff/pending` lists the two wrong-state rows and the missed stretch row.
+`signoff/pending` lists the missed stretch row alone.
 
 The crossings of the ranges are recorded in `doc/crossings.md` (every row met at all eight
 crossings, the cascode-bias margin at least 120 mV) and the TC over mismatch in `doc/mismatch.md`
 (after both trims, 6.75 to 10.73 ppm/C over 10 seeds at tt; with the gain trim alone, 9.3 to
 54.0 ppm/C over 10 seeds at ss and 6.8 to 25.0 ppm/C at ff). Both were run on the circuits of
-ae45896; the mismatch run's revision carried uncommitted edits to documents only. The mismatch
-record was run with 10 seeds a corner, not the 100 that `make mismatch` takes by default.
+ae45896, before the replica's return got its series diode (XMPK), and were not rerun since. The
+mismatch record was run with 10 seeds a corner, not the 100 that `make mismatch` takes by default.
 
 ## Layout
 
@@ -166,8 +166,7 @@ You need the tools that this machine provides: `signoff` (the project's sign-off
 with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with matplotlib
 for the plots, awk and make. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which now
-holds the two wrong-state rows and the missed stretch row of the TC after both trims. The macro
-with the TC trim is therefore not signed off.
+holds only the missed stretch row of the TC after both trims. A stretch row gates nothing.
 
 The main job draws the trim array and trims the whole macro at typical, with the controller in
 Icarus through d_cosim, printing the code and VREF:

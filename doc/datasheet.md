@@ -111,50 +111,50 @@ fast Liberty.
 
 | Row | Figure | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function_tt | VREF after the controller's search, whole macro | 1.197 to 1.203 V | macro | 1.20007 |  |  |
-| function_corners | VREF after the search at each corner | 1.197 to 1.203 V | macro | 1.20007 | 1.20077 | 1.19902 |
-| trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | macro | 1.20007 | 1.19923 | 1.20078 |
-| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | macro | 1.19888 to 1.20087 |  |  |
+| function_tt | VREF after the controller's search, whole macro | 1.197 to 1.203 V | macro | 1.20009 |  |  |
+| function_corners | VREF after the search at each corner | 1.197 to 1.203 V | macro | 1.20009 | 1.20078 | 1.19904 |
+| trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | macro | 1.20009 | 1.19926 | 1.20079 |
+| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | macro | 1.19905 to 1.20053 |  |  |
 | trim_step | mean trim step | 2.0 to 3.0 mV | macro | 2.509 |  |  |
-| trim_span | span margin around 1.200 V | 0 mV or more | macro | 33.81 | 30.71 | 37.71 |
-| dnl | largest DNL | 0.5 LSB or less | macro | 0.0644 | 0.0644 | 0.0643 |
+| trim_span | span margin around 1.200 V | 0 mV or more | macro | 33.80 | 30.70 | 37.73 |
+| dnl | largest DNL | 0.5 LSB or less | macro | 0.0643 | 0.0644 | 0.0643 |
 | monotonic | smallest step | 0 mV or more | macro | 2.357 | 2.363 | 2.345 |
-| tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | macro | 10.80 | 27.14 | 8.88 |
-| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 7.44 to 34.51 |  |  |
-| psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | macro | 70.35 | 63.88 | 83.08 |
-| settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | macro | 14.62 | 21.63 | 12.08 |
-| overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | macro | 3.9e-03 | 3.1e-03 | 2.0e+00 |
-| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 3.34 | 1.23 | 0.82 |
+| tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | macro | 10.86 | 27.33 | 8.84 |
+| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 7.97 to 34.78 |  |  |
+| psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | macro | 70.30 | 63.85 | 82.98 |
+| settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | macro | 14.61 | 21.62 | 12.07 |
+| overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | macro | 0.0034 | 0.0025 | 2.191 |
+| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 3.353 | 1.230 | 0.823 |
 | startup_off | start-up injection once settled | 100 nA or less | macro | 2.8e-23 | 4.1e-32 | 1.1e-15 |
-| startup_recover | recovery from forced wrong states, worst | 50 us or less | macro | 8.30 | 14.77 | 4.55 |
+| startup_recover | recovery from forced wrong states, worst | 50 us or less | macro | 8.27 | 14.77 | 4.52 |
 | vce_max | highest npn13G2 VCE during the ramp | 1.4 V or less | macro | 0.768 | 0.826 | 0.699 |
-| startup_slow | settling after the end of a 1 ms ramp | 50 us or less | macro | 0 | 0 | 0 |
+| startup_slow | settling after the end of a 1 ms ramp | 50 us or less | macro | 0.00 | 0.00 | 0.00 |
 | buffer_pm | buffer phase margin, 100 pF | 55 deg or more | macro | 81.30 | 81.80 | 80.56 |
-| core_pm | core loop phase margin | 55 deg or more | macro | 86.12 | 94.63 | 68.43 |
+| core_pm | core loop phase margin | 55 deg or more | macro | 86.11 | 94.60 | 68.42 |
 | supply_current | supply current, VDD and VDDD | 120 uA or less | macro | 113.61 |  |  |
-| model_agreement | largest model error over the 32 codes | 1 mV or less | model against macro | 0.0006 |  |  |
+| model_agreement | largest model error over the 32 codes | 1 mV or less | model against macro | 0.0008 |  |  |
 | controller_bench | failed checks of the controller testbench | 0 | RTL on the model | 0 |  |  |
 | controller_cases | final codes searched and checked | 32 or more | RTL on the model | 64 |  |  |
 | controller_reset | outputs unknown after reset | 0 | RTL in Icarus | 0 |  |  |
 | flow_routed | violations after detailed routing | 0 | routed controller | 0 |  |  |
 | flow_slack_slow | worst slack, slow corner, 5% derate | 0 ns or more | routed controller | 0.267 |  |  |
 | flow_slack_fast | worst slack, fast corner, 5% derate | 0 ns or more | routed controller | 0.113 |  |  |
-| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | macro | no figure (pending) |  |  |
-| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | macro | no figure (pending) |  |  |
-| tc_stretch | box TC (stretch) | 30 ppm/C or less | macro | 10.80 | 27.14 | 8.88 |
-| noise_stretch | output noise, 10 Hz to 100 kHz (stretch) | 40 uVrms or less | macro | 34.54 |  |  |
+| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | macro | 0 |  |  |
+| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | macro | 0.00 |  |  |
+| tc_stretch | box TC (stretch) | 30 ppm/C or less | macro | 10.86 | 27.33 | 8.84 |
+| noise_stretch | output noise, 10 Hz to 100 kHz (stretch) | 40 uVrms or less | macro | 34.51 |  |  |
 | controller_two_trims | final gain and TC codes searched and checked | 64 or more | RTL on the model | 64 |  |  |
-| function_two_trims | VREF after the TC search and the gain search, whole macro | 1.197 to 1.203 V | macro | 1.20052 |  |  |
-| model_tc_agreement | largest model error over the 32 TC codes at gain code 16 | 1 mV or less | model against macro | 0.0039 |  |  |
-| ea_offset | error amplifier input offset, 10 mismatch seeds at tt | -2.1 to 2.1 mV | amplifier | -1.12 to 1.05 |  |  |
+| function_two_trims | VREF after the TC search and the gain search, whole macro | 1.197 to 1.203 V | macro | 1.20054 |  |  |
+| model_tc_agreement | largest model error over the 32 TC codes at gain code 16 | 1 mV or less | model against macro | 0.0040 |  |  |
+| ea_offset | error amplifier input offset, 10 mismatch seeds at tt | -2.1 to 2.1 mV | amplifier | -1.123 to 1.053 |  |  |
 | cascode_bias_margin | XMPCAS VDS - VDSAT at TC code 31 | 0.1 V or more | macro | 0.903 | 0.365 | 1.033 |
 | supply_two_trims | supply current with both trims | 113.82 uA or less | macro | 113.61 |  |  |
-| tc_two_trims | box TC after both trims | 15 ppm/C or less | macro | 7.67 | 8.28 | 7.66 |
-| tc_two_trims_mismatch | the same TC, 10 mismatch seeds at each corner | 15 ppm/C or less | macro | 6.75 to 10.73 | 6.59 to 11.54 | 6.83 to 12.05 |
-| vref_band | largest VREF - 1.200 V, -40 to 125 C, after both trims | 3.6 mV or less | macro | 0.96 | 1.15 | 1.13 |
-| vref_band_mismatch | the same band, 10 mismatch seeds at each corner | 3.6 mV or less | macro | 0.77 to 2.81 | 0.87 to 3.16 | 0.92 to 2.66 |
-| tc_code_monotonic | smallest VREF step over the 32 TC codes | 0 mV or more | macro | 1.942 | 1.935 | 1.949 |
-| tc_two_trims_stretch | box TC after both trims (stretch) | 6 ppm/C or less | macro | 7.67 |  |  |
+| tc_two_trims | box TC after both trims | 15 ppm/C or less | macro | 7.72 | 8.38 | 7.69 |
+| tc_two_trims_mismatch | the same TC, 10 mismatch seeds at each corner | 15 ppm/C or less | macro | 6.82 to 9.76 | 7.44 to 9.23 | 6.79 to 9.49 |
+| vref_band | largest VREF - 1.200 V, -40 to 125 C, after both trims | 3.6 mV or less | macro | 0.949 | 1.184 | 1.121 |
+| vref_band_mismatch | the same band, 10 mismatch seeds at each corner | 3.6 mV or less | macro | 0.771 to 2.888 | 1.039 to 2.882 | 0.725 to 1.411 |
+| tc_code_monotonic | smallest VREF step over the 32 TC codes | 0 mV or more | macro | 1.942 | 1.936 | 1.949 |
+| tc_two_trims_stretch | box TC after both trims (stretch) | 6 ppm/C or less | macro | 7.72 |  |  |
 | array_dnl | largest DNL of the tap voltage over the 32 codes | 0.5 LSB or less | extracted array | 0.0043 | 0.0022 | 0.0020 |
 | own_lub | N+ area outside NWell beyond 20 um of a substrate tie | 0 | drawn array | 0 |  |  |
 | own_wide_spacing | wide-metal spacing faults | 0 | drawn array | 0 |  |  |
@@ -165,16 +165,16 @@ rows of trimmed_27c, tc and those after both trims at ss_cold and ff_hot are tak
 that corner's process and supply, and the TC bench after both trims sweeps -40 to 125 C itself.
 The noise is an estimate from .noise. Supply current includes the trim pins' VDDD current.
 
-psrr_wrong_state and psrr_nodeset have no figure. Their bench could not solve the operating point
-that starts from VCORE at VDD and VB at 0.8 VDD once the base-current replica was in, and both
-rows are on the pending list. The recovery from the forced wrong states in a transient
+The operating point solved from VCORE at VDD and VB at 0.8 VDD gives the same psrr as the plain one
+(psrr_nodeset), because the base-current replica returns its current through a series diode that
+cuts it off once VB is high. The recovery from the forced wrong states in a transient
 (startup_recover) is met at every corner.
 
-After both trims the box TC is 7.7, 8.3 and 7.7 ppm/C at tt, ss_cold and ff_hot, and VREF stays
+After both trims the box TC is 7.7, 8.4 and 7.7 ppm/C at tt, ss_cold and ff_hot, and VREF stays
 within 1.2 mV of 1.200 V from -40 to 125 C. Over 10 mismatch seeds at each corner the TC is at
-most 12.1 ppm/C and the band at most 3.2 mV. The core's own curvature is most of what is left.
-With the gain trim alone (TC code 16) the TC is 10.8, 27.1 and 8.9 ppm/C at the three corners,
-and 7.4 to 34.5 ppm/C over 10 seeds at tt. With the gain trim alone, 10 seeds at ss
+most 9.8 ppm/C and the band at most 2.9 mV. The core's own curvature is most of what is left.
+With the gain trim alone (TC code 16) the TC is 10.9, 27.3 and 8.8 ppm/C at the three corners,
+and 8.0 to 34.8 ppm/C over 10 seeds at tt. With the gain trim alone, 10 seeds at ss
 process and 2.7 V give 9.3 to 54.0 ppm/C and 10 seeds at ff process and 3.6 V give 6.8 to
 25.0 ppm/C (`doc/mismatch.md`). That is inside the specification's 60 ppm/C, but with a mean of
 33.0 and a sigma of 13.7 ppm/C at ss about one part in ten would still exceed it, as 10 seeds at
@@ -319,10 +319,9 @@ and the controller's testbench uses them.
 ## Where the figures come from
 
 The electrical table, the model fit and the plots come from `.ci/run` in a clean clone of
-revision ae45896, which ran `make test` (the unit tests, then `signoff run` on
+revision fdd4bdf, which ran `make test` (the unit tests, then `signoff run` on
 `signoff/trim_array.toml` and `signoff/heron_trim.toml`) and then `make plots` on the same runs.
-trim_array ended in `SIGNOFF PASS` and heron_trim in `SIGNOFF FAIL`, on its two wrong-state rows
-alone (psrr_wrong_state and psrr_nodeset), which were then put on the pending list. The plots above are copies of that run's `build/plots`, drawn by
+Both configurations ended in `SIGNOFF PASS`. The plots above are copies of that run's `build/plots`, drawn by
 `scripts/plot_datasheet.py` from the tables that the tc, tc2, model, startup, psrr and noise
 benches leave in `build/signoff/heron_trim/spec`.
 
