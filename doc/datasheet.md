@@ -297,13 +297,13 @@ in for process and mismatch in the controller's testbench.
 | VG0 | 1.0533 | V |
 | VBE0 | 0.65299 | V |
 | ETA | 1.4176 | |
-| VPTAT0 | 0.39381 | V |
+| VPTAT0 | 0.39384 | V |
 | TNF | 1.5e-4 (kit) | 1/K |
-| RTOT | 552.43 | string units |
-| RB | 464.87 | string units |
-| TCR0 | 459.94 | tap units |
+| RTOT | 552.37 | string units |
+| RB | 464.83 | string units |
+| TCR0 | 459.95 | tap units |
 | NRATIO | 8 (drawn) | |
-| KVDD | -1.47e-5 | 1/V |
+| KVDD | -1.42e-5 | 1/V |
 | VDD0 | 3.3 | V |
 
 At tt the model meets the transistors within 0.0006 mV over the 32 codes (row model_agreement),
