@@ -2,7 +2,7 @@
 
 CONFIG := signoff/heron_trim.toml
 PYTHON_EXE ?= python3
-TRIM_NT := 58
+TRIM_NT := 68
 TRIM_NB := 465
 TC_NF := 8
 

@@ -15,7 +15,7 @@ import heron_model as model  # noqa: E402
 
 ECHO = ("opcheck:", "codes:", "model:")
 REFERENCE_CODE = 16
-ORDER = ("VG0", "VBE0", "ETA", "VPTAT0", "TNF", "RTOT", "RB", "TCR0", "NRATIO", "KVDD", "VDD0")
+ORDER = ("VG0", "VBE0", "ETA", "VPTAT0", "KPTAT", "TNF", "RTOT", "RB", "TCR0", "NRATIO", "KVDD", "VDD0")
 SOURCES = ["benches/model_tb.sv", "model/heron_trim_model.sv"]
 LINE = re.compile(r"^(code|temp|supply|tc) (\S+) (\S+)$")
 

@@ -8,6 +8,7 @@ module model_tb #(
     parameter real VBE0   = 0.0,
     parameter real ETA    = 0.0,
     parameter real VPTAT0 = 0.0,
+    parameter real KPTAT  = 0.0,
     parameter real TNF    = 0.0,
     parameter real RTOT   = 0.0,
     parameter real RB     = 0.0,
@@ -27,7 +28,7 @@ module model_tb #(
     logic [4:0] tccode;
 
     heron_trim_model #(
-        .VG0(VG0), .VBE0(VBE0), .ETA(ETA), .VPTAT0(VPTAT0), .TNF(TNF),
+        .VG0(VG0), .VBE0(VBE0), .ETA(ETA), .VPTAT0(VPTAT0), .KPTAT(KPTAT), .TNF(TNF),
         .RTOT(RTOT), .RB(RB), .TCR0(TCR0), .NRATIO(NRATIO), .KVDD(KVDD), .VDD0(VDD0)
     ) model (
         .temp_c(temp_c), .vdd(vdd), .code(code), .tccode(tccode), .offset(offset), .vref(vref)

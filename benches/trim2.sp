@@ -2,8 +2,8 @@ two-trim bench
 .include $ROOT/spice/heron_trim.spice
 
 * Tester thresholds of the TC search and of the gain search
-* V_TC is G16 VB* plus half a TC step, from transistor runs at tt, ss and ff (1.2035 V +-0.2 mV)
-.param vtc=1.2045
+* V_TC is G16 VB* plus half a TC step, from transistor runs at tt, ss and ff
+.param vtc=1.2041
 .param vthr=1.20125
 .csparam vddd_half={vddd/2}
 

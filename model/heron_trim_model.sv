@@ -4,11 +4,12 @@
 
 // Defaults are the model bench's fit at tt, which overrides them with its own.
 module heron_trim_model #(
-    // Core terms at T0 and TC code 16, and NF's temperature coefficient
+    // Core terms at T0 and TC code 16, the PTAT term's own TC, and NF's temperature coefficient
     parameter real VG0    = 1.05325,
     parameter real VBE0   = 0.652952,
     parameter real ETA    = 1.41872,
     parameter real VPTAT0 = 0.393665,
+    parameter real KPTAT  = 0.0,
     parameter real TNF    = 1.5e-4,
 
     // Divider in string units, RTOT in all and RB + 31 - code below the tap
@@ -56,12 +57,13 @@ module heron_trim_model #(
     assign current_ratio = (p * $ln(NRATIO * p)) / (p16 * $ln(NRATIO * p16));
 
     // Core voltage at the bases
-    // VBE falls from VG0 with T and bends by ETA VT ln(T/T0). The kit's card scales NF by
+    // VBE falls from VG0 with T and bends by ETA VT ln(T/T0). R1's silicided end gives the PTAT
+    // term a TC of KPTAT, whose bend in T squared cancels most of that. The kit's card scales NF by
     // (1 + TNF (T - T0)) and leaves IS(T) at the nominal NF, so the whole sum takes that factor.
     assign t     = temp_c + ZERO_C;
     assign vt    = K_OVER_Q * t;
     assign vbe   = VG0 - (VG0 - VBE0) * t / T0 - ETA * vt * $ln(t / T0) + vt * $ln(current_ratio);
-    assign vptat = VPTAT0 * ptat_ratio * t / T0;
+    assign vptat = VPTAT0 * ptat_ratio * t / T0 * (1.0 + KPTAT * (t - T0));
     assign nf    = 1.0 + TNF * (t - T0);
     assign vb    = nf * (vbe + vptat);
 

@@ -125,7 +125,7 @@ def netlist(top_units, bottom_units):
 
 def main():
     parser = argparse.ArgumentParser(description="Write the trim_array netlist.")
-    parser.add_argument("--nt", type=int, default=58, help="units in RT")
+    parser.add_argument("--nt", type=int, default=68, help="units in RT")
     parser.add_argument("--nb", type=int, default=465, help="units in RB")
     parser.add_argument("-o", "--output", default="spice/trim_array.spice")
     args = parser.parse_args()

@@ -94,22 +94,26 @@ def vbe_at(params, temp_c):
 
 
 def fit_ptat(params, temps_c, vrefs, vref_nominal):
-    """VPTAT0, so that the core voltage follows VREF(T)/VREF(T0) times its value at T0."""
+    """VPTAT0 and KPTAT, so that the core voltage follows VREF(T)/VREF(T0) times its value at T0."""
     temps, values = finite_pairs(temps_c, vrefs, ("temperatures", "values"))
-    if len(set(temps)) < 2:
-        raise MeasureError("PTAT fit needs two distinct temperatures")
+    if len(set(temps)) < 3:
+        raise MeasureError("PTAT fit needs three distinct temperatures")
     if not (math.isfinite(vref_nominal) and vref_nominal > 0):
         raise MeasureError("PTAT fit needs a positive nominal VREF")
 
-    # Solve f (VBE(T) + P x) = (VBE0 + P) r for P, with f the NF factor, x = T/T0 and r = VREF(T)/VREF(T0)
-    slopes, rests = [], []
+    # Solve f (VBE(T) + P x (1 + K (T - T0))) = (VBE0 + P) r for P and Q = P K, with f the NF
+    # factor, x = T/T0 and r = VREF(T)/VREF(T0)
+    columns, rests = [], []
     for temp, value in zip(temps, values):
         ratio = value / vref_nominal
         factor = nf_factor(temp)
-        slopes.append(factor * (temp + ZERO_C) / T0 - ratio)
+        kelvin = temp + ZERO_C
+        columns.append([factor * kelvin / T0 - ratio, factor * kelvin / T0 * (kelvin - T0)])
         rests.append(params["VBE0"] * ratio - factor * vbe_at(params, temp))
-    (vptat0,) = least_squares([[slope] for slope in slopes], rests)
-    return vptat0
+    vptat0, bend = least_squares(columns, rests)
+    if vptat0 <= 0:
+        raise MeasureError("PTAT fit gives a PTAT term at or below zero")
+    return vptat0, bend / vptat0
 
 
 def fit_supply(vdds, vrefs, vdd0):
@@ -127,7 +131,8 @@ def fit_model(codes, code_vrefs, temps_c, vbes, temp_vrefs, temp_code, vdds, sup
     """Every parameter of heron_trim_model from the three runs."""
     divider = fit_divider(codes, code_vrefs)
     params = fit_vbe(temps_c, vbes)
-    params["VPTAT0"] = fit_ptat(params, temps_c, temp_vrefs, divider_vref(divider, temp_code))
+    params["VPTAT0"], params["KPTAT"] = fit_ptat(params, temps_c, temp_vrefs,
+                                                 divider_vref(divider, temp_code))
     params["RB"] = divider["RB"]
     params["RTOT"] = divider["VB_RTOT"] / (params["VBE0"] + params["VPTAT0"])
     params["KVDD"] = fit_supply(vdds, supply_vrefs, vdd0)
@@ -156,7 +161,8 @@ def model_vref(params, temp_c, vdd, code, tccode=TC_MID):
     if tccode != TC_MID:
         ptat, current = tap_ratios(params["TCR0"], params["NRATIO"], tccode)
     vbe = vbe_at(params, temp_c) + K_OVER_Q * kelvin * math.log(current)
-    vb = nf_factor(temp_c) * (vbe + params["VPTAT0"] * ptat * kelvin / T0)
+    vptat = params["VPTAT0"] * ptat * kelvin / T0 * (1 + params["KPTAT"] * (kelvin - T0))
+    vb = nf_factor(temp_c) * (vbe + vptat)
     gain = params["RTOT"] / (params["RB"] + TOP_CODE - code)
     return vb * gain * (1 + params["KVDD"] * (vdd - params["VDD0"]))
 

@@ -79,7 +79,7 @@ XR2A E2 R2A VSS remit_oct
 XR2B R2A R2B VSS remit_oct
 XR2C R2B E VSS remit_oct
 
-* R1, 80 units
+* R1, 72 units and a silicided end
 * R1 also carries the replica's 2.4 uA. The ratio puts TC code 16 at the median of the corners'
 * zero-slope codes, so the TC trim's range covers the corners and 3 sigma of mismatch either way.
 XR1A E R1A VSS remit_oct
@@ -90,13 +90,51 @@ XR1E R1D R1E VSS remit_oct
 XR1F R1E R1F VSS remit_oct
 XR1G R1F R1G VSS remit_oct
 XR1H R1G R1H VSS remit_oct
-XR1I R1H R1I VSS remit_oct
-XR1J R1I VSS VSS remit_oct
+XR1I R1H R1S VSS remit_oct
+
+* Curvature correction
+* The rsil end gives R1 over R2, and so the PTAT term, a TC of ETA k / (2 q VPTAT0), about
+* 1.6e-4 per K with the model's fit at tt. Its bend in T squared cancels the T ln(T) bow of VBE
+* at T0. R1 lost 8 units to keep its total.
+XR1S1 R1S R1T1 VSS rsil w=2u l=31u b=0 $ wide against the contacts' spread
+XR1S2 R1T1 R1T2 VSS rsil w=2u l=31u b=0
+XR1S3 R1T2 R1T3 VSS rsil w=2u l=31u b=0
+XR1S4 R1T3 VSS VSS rsil w=2u l=31u b=0
 
 * Lead capacitor across the upper divider
 * The 288 emitter cells put about 0.9 pF on VB, which with the divider's 29 kOhm at the tap left
 * a pole near 6 MHz and 55 degrees of core-loop margin at ff_hot. XCFF nearly compensates the divider.
 XCFF VCORE VB cap_cmim w=51u l=51u $ about 4 pF
+
+* Collector leakage balance
+* Above 100 C Q2's 256 units leak several nA from collector to substrate, far more than Q1's 32.
+* The difference reaches the collector loads as a PTAT error and bends VB up at 125 C. These
+* devices are held off, and their collector junctions add the missing leakage on Q1's side.
+* Many smaller devices did the same at DC, but lost the high wrong state or the TC sweep below code 2.
+XQL1 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0 $ 24 wide devices
+XQL2 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL3 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL4 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL5 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL6 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL7 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL8 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL9 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL10 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL11 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL12 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL13 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL14 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL15 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL16 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL17 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL18 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL19 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL20 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL21 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL22 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL23 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
+XQL24 Q1C VSS VSS VSS npn13G2 Nx=16 selft=0
 
 * Collector cascodes, VCE near 0.8 V
 XMC1 C1 VCAS Q1C VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ half of XMC2, so Q1C sits one delta-VBE lower and Q1 and Q2 see the same VCE

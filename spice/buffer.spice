@@ -10,10 +10,11 @@ XPB PB PB VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 
 * headroom replica
 * The tail and the pull-up take their bias through a copy of the tail and one input device.
-* Below about 1.8 V of VDD the copy starves before the real pair does, so the buffer cannot drive
-* VREF while its input stage has no headroom (the core is already up from 1.7 V).
+* Below about 1.9 V of VDD the copy starves before the real pair does, so the buffer cannot drive
+* VREF while its input stage has no headroom. The core loop can ring on a slow supply ramp while Q1
+* is near saturation below 1.9 V at ff_hot, and VREF must not follow it.
 XPTR TR PB VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 uA, same density as the tail
-XPIR GR IN TR TR sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 16 times the pair's density, so it needs more VSG
+XPIR GR IN TR TR sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 80 times the pair's density, so the buffer waits for about 1.9 V of VDD
 XNR GR GR VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNR2 PBG GR VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPBG PBG PBG VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 uA unit for the tail and the pull-up

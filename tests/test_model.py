@@ -18,7 +18,7 @@ spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / 
 model_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model_bench)
 
-PARAMS = {"VG0": 1.05, "VBE0": 0.63, "ETA": 1.4, "VPTAT0": 0.41, "TNF": model.TNF,
+PARAMS = {"VG0": 1.05, "VBE0": 0.63, "ETA": 1.4, "VPTAT0": 0.41, "KPTAT": 1.6e-4, "TNF": model.TNF,
           "RTOT": 550.0, "RB": 465.0, "KVDD": -4e-5, "VDD0": 3.3}
 
 # The tap law of the tables tccodes_law*.txt, VREF at gain code 16 and 27 C
@@ -99,15 +99,30 @@ class CoreFitTest(unittest.TestCase):
             model.fit_vbe([27.0, 27.0, 80.0], [0.63, 0.63, 0.55])
 
     def test_ptat_known(self):
+        print("model: PTAT term 0.41 V with a TC of 1.6e-4 per K", flush=True)
         vrefs = [model.model_vref(PARAMS, temp, 3.3, 16) for temp in TEMPS]
         nominal = model.model_vref(PARAMS, 27.0, 3.3, 16)
-        self.assertAlmostEqual(model.fit_ptat(PARAMS, TEMPS, vrefs, nominal), 0.41, places=6)
+        vptat0, kptat = model.fit_ptat(PARAMS, TEMPS, vrefs, nominal)
+        self.assertAlmostEqual(vptat0, 0.41, places=6)
+        self.assertAlmostEqual(kptat, 1.6e-4, delta=1e-7)
 
     def test_ptat_doubled_is_seen(self):
         doubled = dict(PARAMS, VPTAT0=0.82)
         vrefs = [model.model_vref(doubled, temp, 3.3, 16) for temp in TEMPS]
         nominal = model.model_vref(doubled, 27.0, 3.3, 16)
-        self.assertAlmostEqual(model.fit_ptat(PARAMS, TEMPS, vrefs, nominal), 0.82, places=6)
+        self.assertAlmostEqual(model.fit_ptat(PARAMS, TEMPS, vrefs, nominal)[0], 0.82, places=6)
+
+    def test_ptat_bend_sign_both_orders(self):
+        bent = dict(PARAMS, KPTAT=-3.2e-4)
+        vrefs = [model.model_vref(bent, temp, 3.3, 16) for temp in TEMPS]
+        nominal = model.model_vref(bent, 27.0, 3.3, 16)
+        self.assertAlmostEqual(model.fit_ptat(PARAMS, TEMPS, vrefs, nominal)[1], -3.2e-4, delta=1e-7)
+        self.assertAlmostEqual(model.fit_ptat(PARAMS, TEMPS[::-1], vrefs[::-1], nominal)[1], -3.2e-4,
+                               delta=1e-7)
+
+    def test_ptat_needs_three_temperatures(self):
+        with self.assertRaises(measure.MeasureError):
+            model.fit_ptat(PARAMS, [27.0, 27.0, 80.0], [1.2, 1.2, 1.201], 1.2)
 
     def test_supply_known_both_orders(self):
         vrefs = [1.2 * (1 - 4e-5 * (vdd - 3.3)) for vdd in SUPPLIES]
