@@ -5,23 +5,23 @@
 // Defaults are the model bench's fit at tt, which overrides them with its own.
 module heron_trim_model #(
     // Core terms at T0 and TC code 16, the PTAT term's own TC, and NF's temperature coefficient
-    parameter real VG0    = 1.05325,
-    parameter real VBE0   = 0.652952,
-    parameter real ETA    = 1.41872,
-    parameter real VPTAT0 = 0.393665,
-    parameter real KPTAT  = 0.0,
+    parameter real VG0    = 1.05301,
+    parameter real VBE0   = 0.652992,
+    parameter real ETA    = 1.42945,
+    parameter real VPTAT0 = 0.370734,
+    parameter real KPTAT  = 1.81398e-4,
     parameter real TNF    = 1.5e-4,
 
     // Divider in string units, RTOT in all and RB + 31 - code below the tap
-    parameter real RTOT   = 552.351,
-    parameter real RB     = 464.904,
+    parameter real RTOT   = 564.027,
+    parameter real RB     = 464.851,
 
     // Collector-load taps: fixed part of each sense resistance in tap units, and Q2's area over Q1's
-    parameter real TCR0   = 459.667,
+    parameter real TCR0   = 458.136,
     parameter real NRATIO = 8.0,
 
     // Supply term about VDD0
-    parameter real KVDD   = -3.51e-5,
+    parameter real KVDD   = -1.65037e-5,
     parameter real VDD0   = 3.3
 ) (
     input  real        temp_c,

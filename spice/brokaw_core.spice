@@ -93,9 +93,9 @@ XR1H R1G R1H VSS remit_oct
 XR1I R1H R1S VSS remit_oct
 
 * Curvature correction
-* The rsil end gives R1 over R2, and so the PTAT term, a TC of ETA k / (2 q VPTAT0), about
-* 1.6e-4 per K with the model's fit at tt. Its bend in T squared cancels the T ln(T) bow of VBE
-* at T0. R1 lost 8 units to keep its total.
+* The rsil end gives R1 over R2, and so the PTAT term, a TC near ETA k / (2 q VPTAT0), about
+* 1.7e-4 per K with the model's ETA and VPTAT0. Its bend in T squared then cancels the T ln(T)
+* bow of VBE at T0. R1 lost 8 units to keep its total.
 XR1S1 R1S R1T1 VSS rsil w=2u l=31u b=0 $ wide against the contacts' spread
 XR1S2 R1T1 R1T2 VSS rsil w=2u l=31u b=0
 XR1S3 R1T2 R1T3 VSS rsil w=2u l=31u b=0
