@@ -227,25 +227,27 @@ trim array extracted and every other block as schematic.
        tc_code_monotonic. Every locked row is run at TC code 16 in CI.
    * - 16. Centred, the core's own curvature still leaves about 9 ppm/C at tt.
      - medium
-     - The TC after both trims is budgeted at 15 ppm/C at every corner and seed, with 6 ppm/C at
-       tt as a stretch row. After both trims the TC is 7.67 ppm/C at tt (CI), so the stretch
-       row is missed and stands on the pending list. A correction by an rsil end on R1 with
-       leakage dummies on Q1's collector (branch ``curvature``) gave 1.77, 2.78 and 1.10 ppm/C at
-       tt, ss_cold and ff_hot, but raised the slow-ramp overshoot at ff_hot to 12.38 mV against
-       12 mV (CI of 414cd7b), so it is not merged yet (``doc/failures.md``).
-     - tc2 prints the box TC, the band, the zero-slope temperature and the centred curvature
-       (curvature_ppm) after both trims (rows tc_two_trims, vref_band, tc_two_trims_stretch).
+     - R1 ends in 0.45 kOhm of rsil, which gives the PTAT term a TC near ETA k / (2 q VPTAT0)
+       and cancels the T ln(T) bow of VBE at T0. 24 npn13G2 devices of Nx=16, held off on Q1's
+       collector, balance the collector leakage of Q2's larger array above 100 C. RT grew from
+       58 to 68 units and V_TC went to 1.2041 V with the lower zero-TC VB. After both trims the
+       TC is 1.77, 2.77 and 1.10 ppm/C at tt, ss_cold and ff_hot, with centred curvature of
+       1.32, 1.43 and 1.18 ppm/C (``signoff sim`` of tc2 on 2070e35, extracted trim array, other
+       blocks schematic). The lower VB* let the core loop ring on the slow supply ramp at
+       ff_hot, so the buffer now waits for about 1.9 V of VDD (``doc/failures.md``).
+     - tc2 prints the box TC, the band, the temperature of VREF's maximum and the centred
+       curvature (curvature_ppm) after both trims (rows tc_two_trims, vref_band,
+       tc_two_trims_stretch). The model fits the PTAT term's TC (KPTAT), and the model bench
+       prints its error over temperature (temp_err_mv).
    * - 17. V_TC taken from the model is not accurate enough, because each 1 mV at VREF costs about
        2.8 ppm/C.
      - medium
      - VB* was found from transistor runs as the 27 C value of VB at the TC code whose slope is
-       zero at 42 C: 1.04254 V at tt, 1.04270 V at ss and 1.04237 V at ff (scratch ngspice
-       sweeps). G16 is 1.15440 at all three, so G16 VB* is 1.2035 V within 0.2 mV, and V_TC with
-       half a TC step (1.03 mV) is 1.2045 V. It is a constant in ``heron_measure.py`` and
-       ``trim2.sp``. After both trims the zero slope sits at 40.5, 43.8 and 40.7 C at tt,
-       ss_cold and ff_hot (CI).
-     - tc2 prints the zero-slope temperature, and the model bench fits the TC law (row
-       model_tc_agreement).
+       zero at 42 C: 1.04254 V at tt, 1.04270 V at ss and 1.04237 V at ff for the core without
+       curvature correction (scratch ngspice sweeps), which gave V_TC 1.2045 V. The corrected
+       core lowers it, and the same kind of runs gave 1.2041 V. It is a constant in
+       ``heron_measure.py`` and ``trim2.sp``. With the curve flat to about 1.4 ppm/C, the
+       residual after both trims is mostly slope, 1.10 to 2.77 ppm/C at the three corners.
    * - 18. The budgets start from the wrong supply current. The signed-off macro draws 113.82 uA.
      - medium
      - The buffer's class-A output stage went from 40 to 36 uA, which pays for the replica's

@@ -316,21 +316,28 @@ of the core deck, schematic with the trim array extracted).
 The ten mismatch seeds of the tc bench at tt gave 7.97 to 34.78 ppm/C, against 7.44 to 34.51 ppm/C
 before the change (README).
 
+## Curvature correction bent up above 100 C
+The first correction was the rsil end on R1 alone. It flattened the curve from -40 to about
+100 C, and above that VB rose again at every corner. Q2's 256 units leak far more from collector
+to substrate than Q1's 32, and the difference reaches the collector loads as a PTAT error that
+grows with the leakage. 24 npn13G2 devices of Nx=16 on Q1's collector, held off with base and
+emitter at VSS, add the missing leakage on Q1's side. 224 unit devices gave the same balance at DC,
+but the TC-code sweep then stopped below code 2, and 48 devices of Nx=8 lost the wrong-state
+bench's solution from the high nodeset. 24 wide devices pass both.
+
+## Zero-TC base voltage moved by the correction
+The correction lowers the VB at which the curve is flat, so G16 VB* fell and the gain code that
+meets 1.200 V moved away from the middle of its range. RT of the trim array grew from 58 to 68
+units to bring G16 VB* back to about 1.203 V, and V_TC went from 1.2045 to 1.2041 V (transistor
+runs of the TC search at tt, ss and ff).
+
 ## Slow-ramp overshoot with the curvature correction
-A curvature correction was built on the branch `curvature`: R1 ends in 0.45 kOhm of rsil, whose
-TC against the rppd units cancels the bow of VBE, 24 dummy npn13G2 devices of Nx=16 on Q1's
-collector balance the collector-to-substrate leakage of Q2's array above 100 C, RT of the trim
-array grew from 58 to 68 units to bring G16 VB* back to about 1.203 V, and V_TC went to 1.2041 V.
-The branch's own doc/failures.md describes what went wrong on the way: the leakage bend above
-100 C, the lower zero-TC base voltage, a TC-code sweep that stopped below code 2 with 224 unit
-dummies, and the wrong-state bench's solution lost from the high nodeset with 48 dummies of Nx=8.
-In CI of 414cd7b every row but one held, with tc2 at 1.77, 2.78 and 1.10 ppm/C at tt, ss_cold and
-ff_hot. The slow-ramp bench at ff_hot gave an overshoot of 12.38 mV against the 12 mV row, where
-the circuit without the correction gives 0.82 mV, so the merge was reverted and the main line
-keeps the uncorrected core. Scratch ngspice runs of the slow-ramp deck at ff_hot, one change
-removed at a time, then found the cause. The correction lowers VB* to 1.017 V at ff_hot, below
-the headroom cap of VB from about 1.65 V of VDD, so the core loop closes while Q1 is near
-saturation and rings with about 100 mV peak to peak on VCORE until VDD reaches 1.9 V. The
-branch now releases the buffer near 1.9 V, which gives 3.28, 1.91 and 3.01 mV at tt, ss_cold and
-ff_hot (`signoff sim` of slowramp on the branch, extracted trim array, other blocks schematic),
-but the core still rings inside, and a fix of the core itself is still to come.
+With the correction in, the slow-ramp bench at ff_hot gave an overshoot of 12.38 mV against the
+12 mV row, where the circuit without it gave 0.82 mV (CI of 414cd7b). Scratch ngspice runs of the
+slow-ramp deck at ff_hot, one change removed at a time, found the cause. The correction lowers
+VB* to 1.017 V at ff_hot, below the headroom cap of VB from about 1.65 V of VDD, so the core loop
+closes while Q1 is near saturation and rings with about 100 mV peak to peak on VCORE until VDD
+reaches 1.9 V. The buffer's headroom replica XPIR went from 5 to 1 um wide, so the buffer
+releases VREF near 1.9 V of VDD, after the ringing. The overshoot is now 3.01 mV at ff_hot
+(`signoff sim` of slowramp at ff_hot on 2070e35, extracted trim array, other blocks schematic).
+The core itself still rings below 1.9 V, which VREF does not show.
