@@ -278,16 +278,17 @@ real numbers:
     A(k)    = (1 + p(k)) ln(NRATIO p(k)) / ((1 + p(16)) ln(NRATIO p(16)))
     B(k)    = p(k) ln(NRATIO p(k)) / (p(16) ln(NRATIO p(16)))
     VBE(T)  = VG0 - (VG0 - VBE0) T/T0 - ETA VT ln(T/T0) + VT ln B(tccode)
-    VB(T)   = (1 + TNF (T - T0)) (VBE(T) + VPTAT0 A(tccode) T/T0)
+    VB(T)   = (1 + TNF (T - T0)) (VBE(T) + VPTAT0 A(tccode) T/T0 (1 + KPTAT (T - T0)))
     VREF    = VB(T) RTOT / (RB + 31 - code) (1 + KVDD (VDD - VDD0)) + offset
 
 T0 is 300.15 K and VT is kT/q. p is the legs' current ratio that the TC code k sets, A scales
 the PTAT term and B Q1's current, both against TC code 16, and NRATIO is the emitter-area ratio
-(8). TNF (1.5e-4/K) is the temperature coefficient of NF in the kit's
+(8). KPTAT is the PTAT term's own TC, which the silicided end of R1 gives it. Its bend in T
+squared cancels most of ETA's. TNF (1.5e-4/K) is the temperature coefficient of NF in the kit's
 npn13G2 card, which scales the whole core voltage. The model bench (`benches/model.py`) fits the
 other parameters at the corner where it runs from three transistor runs: RB and RTOT from the
 sweep of the 32 codes at 27 C (1/VREF is a straight line in code), VG0, VBE0 and ETA from Q1's VBE
-over -40 to 125 C, VPTAT0 from VREF over the same range at code 16, and KVDD from VREF over VDD
+over -40 to 125 C, VPTAT0 and KPTAT from VREF over the same range at code 16, and KVDD from VREF over VDD
 from 2.7 to 3.6 V, and TCR0 from the sweep of the 32 TC codes at gain code 16. It then runs the
 model in Icarus on the same points. The offset input stands
 in for process and mismatch in the controller's testbench.
@@ -298,6 +299,7 @@ in for process and mismatch in the controller's testbench.
 | VBE0 | 0.65299 | V |
 | ETA | 1.4176 | |
 | VPTAT0 | 0.39384 | V |
+| KPTAT | | 1/K |
 | TNF | 1.5e-4 (kit) | 1/K |
 | RTOT | 552.37 | string units |
 | RB | 464.83 | string units |
