@@ -138,6 +138,30 @@ def plot_startup(runs, out):
     return save(figure, out, "startup")
 
 
+def plot_powerdown(runs, out):
+    times, (vref, pd, idd) = read_curves(runs / "powerdown" / "tt" / "powerdown.txt", 3)
+    if min(idd) <= 0:
+        raise MeasureError("powerdown.txt: a supply current is not positive, so it cannot go on a log axis")
+    figure, axes = new_axes()
+    micro = [1e6 * time for time in times]
+    axes.plot(micro, pd, label="PD")
+    axes.plot(micro, vref, label="VREF")
+    axes.set_xlabel("Time (µs)")
+    axes.set_ylabel("Voltage (V)")
+    axes.set_xlim(micro[0], micro[-1])
+
+    # Supply current on its own log axis, from about 100 uA down to tens of nA
+    current = axes.twinx()
+    micro_amps = [1e6 * value for value in idd]
+    current.semilogy(micro, micro_amps, color="grey", linewidth=0.8, label="IDD")
+    current.set_ylim(min(micro_amps) / 3, max(micro_amps) * 3)
+    current.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    current.set_ylabel("Supply current (µA)")
+    lines = axes.get_lines() + current.get_lines()
+    axes.legend(lines, [line.get_label() for line in lines], loc="center right")
+    return save(figure, out, "powerdown")
+
+
 def plot_psrr(runs, out):
     tables = [read_spectrum(runs / "psrr" / corner / "psrr.txt") for corner in CORNERS]
     figure, axes = new_axes()
@@ -169,6 +193,7 @@ PLOTS = {
     "tc2": plot_two_trims,
     "codes": plot_codes,
     "startup": plot_startup,
+    "powerdown": plot_powerdown,
     "psrr": plot_psrr,
     "noise": plot_noise,
 }

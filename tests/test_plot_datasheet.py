@@ -32,6 +32,17 @@ def write_table(path, rows):
     path.write_text("".join(" ".join(f"{value:.8e}" for value in row) + "\n" for row in rows))
 
 
+def powerdown_rows():
+    """PD high from 5 to 45 us, VREF and the supply current falling and coming back."""
+    rows = []
+    for step in range(551):
+        time = 0.2e-6 * step
+        down = 5e-6 <= time < 45e-6
+        vref = 0.0 if down else 1.2 * (1 - math.exp(-(time - 45e-6) / 3e-6)) if time >= 45e-6 else 1.2
+        rows.append((time, vref, 1.2 if down else 0.0, 4e-8 if down else 1.1e-4))
+    return rows
+
+
 def write_runs(runs):
     """A run folder with a plausible table for every plot."""
     temps = [-40 + 5 * step for step in range(34)]
@@ -46,6 +57,7 @@ def write_runs(runs):
     write_table(runs / "startup" / "tt" / "startup.txt",
                 [(1e-7 * step, 1.2 * (1 - math.exp(-step / 80)), min(3.3, 3.3e-2 * step))
                  for step in range(1001)])
+    write_table(runs / "powerdown" / "tt" / "powerdown.txt", powerdown_rows())
     write_table(runs / "noise" / "tt" / "noise.txt",
                 [(freq, 1e-7 * math.sqrt(1 + 1e3 / freq)) for freq in freqs[:81]])
     target = runs / "model" / "tt" / "model_codes.txt"
@@ -170,10 +182,10 @@ class PlotTest(unittest.TestCase):
         write_runs(self.runs)
         status, output, errors = run_main(["--runs", str(self.runs), str(self.out)])
         self.assertEqual(status, 0, errors)
-        self.assertIn("6 written", output)
+        self.assertIn("7 written", output)
         names = sorted(path.name for path in self.out.iterdir())
-        self.assertEqual(names, ["noise.png", "psrr.png", "startup.png", "vref_code.png", "vref_temperature.png",
-                                 "vref_temperature_two_trims.png"])
+        self.assertEqual(names, ["noise.png", "powerdown.png", "psrr.png", "startup.png", "vref_code.png",
+                                 "vref_temperature.png", "vref_temperature_two_trims.png"])
         for name in names:
             with self.subTest(name=name):
                 self.check_png(self.out / name)
@@ -184,7 +196,7 @@ class PlotTest(unittest.TestCase):
         status, _, errors = run_main(["--runs", str(self.runs), str(self.out)])
         self.assertEqual(status, 1)
         self.assertIn("ff_hot/psrr.txt: cannot read", errors)
-        self.assertIn("1 of 6 not made (psrr)", errors)
+        self.assertIn("1 of 7 not made (psrr)", errors)
         self.assertFalse((self.out / "psrr.png").exists())
         self.assertTrue((self.out / "noise.png").exists())
 
@@ -206,6 +218,22 @@ class PlotTest(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn("ss_cold_temp_27/tc.txt: cannot read", errors)
         self.assertFalse((self.out / "vref_temperature_two_trims.png").exists())
+
+    def test_powerdown_needs_positive_current(self):
+        rows = powerdown_rows()
+        rows[100] = rows[100][:3] + (0.0,)
+        write_table(self.runs / "powerdown" / "tt" / "powerdown.txt", rows)
+        status, _, errors = run_main(["--runs", str(self.runs), "--only", "powerdown", str(self.out)])
+        self.assertEqual(status, 1)
+        self.assertIn("not positive", errors)
+        self.assertFalse((self.out / "powerdown.png").exists())
+
+    def test_powerdown_needs_three_curves(self):
+        write_table(self.runs / "powerdown" / "tt" / "powerdown.txt",
+                    [row[:3] for row in powerdown_rows()])
+        status, _, errors = run_main(["--runs", str(self.runs), "--only", "powerdown", str(self.out)])
+        self.assertEqual(status, 1)
+        self.assertIn("expected a scale and 3 curves", errors)
 
     def test_garbled_table_fails(self):
         write_runs(self.runs)
