@@ -107,7 +107,7 @@ wire loads. "RTL on the model" is the controller in Icarus around the real-numbe
 | tc_two_trims_stretch | box TC after both trims (stretch) | 6 ppm/C or less | macro | 7.72 |  |  |
 
 The drawn array alone is judged by `signoff run signoff/trim_array.toml` on its extracted netlist,
-which also runs the kit's DRC (no violation) and LVS (678 devices and 14 ports match).
+which also runs the kit's DRC (no violation) and LVS (688 devices and 14 ports match).
 
 | Row | Figure | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -150,7 +150,7 @@ that CI ran.
 
 ![trim array layout](doc/trim_array_layout.png)
 
-The trim array is 210 by 142 um. Its 554 rppd units sit in 19 rows of 33 with a ring of tied
+The trim array is 211 by 142 um. Its 564 rppd units sit in 21 rows of 33 with a ring of tied
 dummies. The 31 string units fill the middle row, and the RT and RB units fill row pairs placed
 symmetrically about it, so that a linear gradient cancels to first order in each kind. The tap
 tree stands beside the array in six columns, each with its own substrate and well ties.

@@ -208,7 +208,7 @@ Output noise density at tt, from .noise:
 
 ![noise](plots/noise.png)
 
-The trim array (210 by 142 um):
+The trim array (211 by 142 um):
 
 ![trim array layout](trim_array_layout.png)
 
