@@ -5,8 +5,8 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
 * Macro opened at the buffer's feedback sense
-xref vdd 0 vddd trim4 trim3 trim2 trim1 trim0 tctrim4 tctrim3 tctrim2 tctrim1 tctrim0 vcore vcore ibbuf heron_ref
-xbuf vdd 0 vcore vref ibbuf probe buffer
+xref vdd 0 vddd trim4 trim3 trim2 trim1 trim0 tctrim4 tctrim3 tctrim2 tctrim1 tctrim0 pd vcore vcore ibbuf pdh pdhb heron_ref
+xbuf vdd 0 vcore vref ibbuf probe pdh pdhb buffer
 Vprobe probe vref dc 0 ac 0
 Iprobe 0 probe dc 0 ac 0
 Cload vref 0 100p

@@ -5,10 +5,10 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
 * Macro opened between the error-amplifier output and VCORE
-xref vdd 0 vddd trim4 trim3 trim2 trim1 trim0 tctrim4 tctrim3 tctrim2 tctrim1 tctrim0 eaout probe ibbuf heron_ref
+xref vdd 0 vddd trim4 trim3 trim2 trim1 trim0 tctrim4 tctrim3 tctrim2 tctrim1 tctrim0 pd eaout probe ibbuf pdh pdhb heron_ref
 Vprobe probe eaout dc 0 ac 0
 Iprobe 0 probe dc 0 ac 0
-xbuf vdd 0 probe vref ibbuf vref buffer
+xbuf vdd 0 probe vref ibbuf vref pdh pdhb buffer
 Cload vref 0 100p
 
 .control

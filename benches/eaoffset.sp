@@ -17,7 +17,8 @@ Vvb vb 0 1.044
 Vtarget target 0 1.205
 Eservo inp cm target out 1000
 
-xea vdd 0 inp inn out ib error_amp
+* Powered up: PDH low, PDHB high
+xea vdd 0 inp inn out ib 0 vdd error_amp
 
 .control
 op

@@ -1,6 +1,7 @@
 Settling of VREF after a TC code step
 .include $ROOT/spice/heron_trim.spice
-x1 vdd 0 vddd trim4 trim3 trim2 trim1 trim0 tctrim4 tctrim3 tctrim2 tctrim1 tctrim0 vref heron_trim
+* Macro with PD tied low
+x1 vdd 0 vddd trim4 trim3 trim2 trim1 trim0 tctrim4 tctrim3 tctrim2 tctrim1 tctrim0 0 vref heron_trim
 Cload vref 0 100p
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}

@@ -4,8 +4,8 @@ trim bench
 .param vthr=1.20125
 .csparam vddd_half={vddd/2}
 
-* Macro under trim
-x1 vdd 0 vddd trim4 trim3 trim2 trim1 trim0 tctrim4 tctrim3 tctrim2 tctrim1 tctrim0 vref heron_trim
+* Macro under trim, PD tied low
+x1 vdd 0 vddd trim4 trim3 trim2 trim1 trim0 tctrim4 tctrim3 tctrim2 tctrim1 tctrim0 0 vref heron_trim
 Cload vref 0 100p
 
 * Supplies

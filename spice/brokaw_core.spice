@@ -25,8 +25,9 @@ XR7 n6 n7 VSS rppd w=4u l=1.5u b=0
 XR8 n7 B VSS rppd w=4u l=1.5u b=0
 .ends remit_oct
 
-* VCAS is added so that the start-up can kick the cascode bias.
-.subckt brokaw_core VDD VSS VB C1 C2 VCORE IB_EA IB_BUF SENSE VCAS
+* VCAS is added so that the start-up can kick the cascode bias. PDH and PDHB (high and low in
+* power-down) turn every mirror off.
+.subckt brokaw_core VDD VSS VB C1 C2 VCORE IB_EA IB_BUF SENSE VCAS PDH PDHB
 
 * Emitter array of 288 npn13G2 cells
 * Thirty-six octets on a 6 x 6 grid (rows A to F, columns 1 to 6), each octet a 2 x 4 block of cells,
@@ -151,5 +152,12 @@ XQCB1 CB1 CB1 CB2 VSS npn13G2 Nx=1 selft=0
 XRCB1 CB2 RCBA VSS rhigh w=1u l=60u b=0 $ R3's unit, so CB2 tracks E3 over process
 XRCB2 RCBA RCBB VSS rhigh w=1u l=60u b=0
 XRCB3 RCBB VSS VSS rhigh w=1u l=24u b=0 $ 0.4 of a unit
+
+* Power-down
+* RB carries only a few nA, so its switch is long and narrow. Each pA that it leaks into RB takes
+* 19 pA from MPM's copy of the base current.
+XMPPB PB PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ every bias mirror off
+XMPRB RB PDHB VDD VDD sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ replica mirror off
+XMNVC VCAS PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cascodes off, so no leg conducts
 
 .ends brokaw_core

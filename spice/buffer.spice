@@ -1,6 +1,7 @@
 * Output buffer
 * FB is the feedback sense, tied to OUT at the VREF pin so that a bench can break the loop.
-.subckt buffer VDD VSS IN OUT IB FB
+* PDH and PDHB (high and low in power-down) turn the bias off and hold OUT at VSS.
+.subckt buffer VDD VSS IN OUT IB FB PDH PDHB
 
 * bias mirrors
 XNB1 IB IB VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; IB diode, two units, long L for accuracy
@@ -46,4 +47,12 @@ XCC1 ZC OUT cap_cmim w=58u l=58u ; 4 x 5 pF, unity gain near 190 kHz
 XCC2 ZC OUT cap_cmim w=58u l=58u
 XCC3 ZC OUT cap_cmim w=58u l=58u
 XCC4 ZC OUT cap_cmim w=58u l=58u
+
+* power-down
+* The three bias mirrors are switched off at their gates, and OUT is held at VSS, so that a
+* regulator never sees a floating reference.
+XNPIB IB PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; IB mirror off
+XPPB PB PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; PB mirror off
+XPPBG PBG PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; tail and pull-up off
+XNVS OUT PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 100 pF to VSS in about 1 us, pA of leakage at VREF
 .ends buffer

@@ -1,6 +1,7 @@
 * Error amplifier
 
-.subckt error_amp VDD VSS INP INN OUT IB
+* PDH and PDHB (high and low in power-down) switch the amplifier off with OUT at VSS.
+.subckt error_amp VDD VSS INP INN OUT IB PDH PDHB
 
 * Bias diode, IB about 2 uA
 XMNB IB IB VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long L for accurate copies
@@ -41,4 +42,11 @@ XCC XZ OUT cap_cmim w=57.7u l=57.7u $ about 5 pF, core loop crossing near 0.9 MH
 * A full-size branch makes the core toggle with the kick at ss_cold.
 XRY Y YR VSS rhigh w=1u l=167u b=0 $ 240 kOhm, 0.6 us with the capacitor
 XCY YR VSS cap_cmim w=40.8u l=40.8u $ about 2.5 pF, half of XCC
+
+* Power-down
+* X is pulled up with the mirror gate, so the output device cannot fight the pull-down on OUT.
+XMNPB IB PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bias diode off
+XMPPY Y PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror gate to VDD; small, beside 128 um2 of gate
+XMPPX X PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ output device off
+XMNPO OUT PDH VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VCORE to VSS through about 9 pF of XCC and XCFF in under 1 us
 .ends error_amp

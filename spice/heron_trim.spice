@@ -2,13 +2,14 @@
 
 * Reference without its output buffer
 * EAOUT and VCORE are joined one level up, so that a loop bench can open the core loop there.
+* PDH and PDHB, the power-down request at VDD levels, go out to the buffer.
 .subckt heron_ref VDD VSS VDDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TCTRIM4 TCTRIM3 TCTRIM2 TCTRIM1 TCTRIM0
-+ EAOUT VCORE IB_BUF
++ PD EAOUT VCORE IB_BUF PDH PDHB
 
 * Core and loop
-XCORE VDD VSS VB C1 C2 VCORE IB_EA IB_BUF SENSE VCAS brokaw_core
-XEA VDD VSS S1 S2 EAOUT IB_EA error_amp
-XSU VDD VSS SENSE VB VCAS startup
+XCORE VDD VSS VB C1 C2 VCORE IB_EA IB_BUF SENSE VCAS PDH PDHB brokaw_core
+XEA VDD VSS S1 S2 EAOUT IB_EA PDH PDHB error_amp
+XSU VDD VSS SENSE VB VCAS PDH startup
 
 * Gain divider and tap tree
 XTRIM VCORE VSS VB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 VDD trim_array
@@ -18,7 +19,7 @@ XTC VDD VSS C1 C2 S1 S2 U4 U3 U2 U1 U0 UB4 UB3 UB2 UB1 UB0 tc_trim
 
 * Level shifter for both codes
 XLS VDD VDDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0
-+ TCTRIM4 TCTRIM3 TCTRIM2 TCTRIM1 TCTRIM0 U4 U3 U2 U1 U0 UB4 UB3 UB2 UB1 UB0 level_shift
++ TCTRIM4 TCTRIM3 TCTRIM2 TCTRIM1 TCTRIM0 U4 U3 U2 U1 U0 UB4 UB3 UB2 UB1 UB0 PD PDH PDHB level_shift
 
 * Estimated wire loads, Metal2 at about 0.12 fF/um with fringe
 * The sense pair runs matched, side by side over the core, so both get the same load.
@@ -33,19 +34,23 @@ CW_IBEA IB_EA VSS 10f $ 80 um bias line
 CW_IBBUF IB_BUF VSS 20f $ 160 um bias line to the buffer
 CW_SENSE SENSE VSS 10f $ 80 um
 CW_VCAS VCAS VSS 15f $ 120 um along three cascodes
+CW_PDH PDH VSS 40f $ 320 um from the level shifter to every block
+CW_PDHB PDHB VSS 40f $ 320 um, beside PDH
 
 * The trim array is drawn with its tap tree and gate lines, so its extracted netlist carries
 * the loads of T4..T0 and TB4..TB0 and none are estimated here.
 
 .ends heron_ref
 
-.subckt heron_trim VDD VSS VDDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TCTRIM4 TCTRIM3 TCTRIM2 TCTRIM1 TCTRIM0 VREF
+* PD (VDDD levels) high powers the macro down with VREF held at VSS.
+.subckt heron_trim VDD VSS VDDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TCTRIM4 TCTRIM3 TCTRIM2 TCTRIM1 TCTRIM0 PD
++ VREF
 
-XREF VDD VSS VDDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TCTRIM4 TCTRIM3 TCTRIM2 TCTRIM1 TCTRIM0 VCORE VCORE IB_BUF
-+ heron_ref
+XREF VDD VSS VDDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TCTRIM4 TCTRIM3 TCTRIM2 TCTRIM1 TCTRIM0 PD VCORE VCORE
++ IB_BUF PDH PDHB heron_ref
 
 * Output buffer, fed back at the pin
-XBUF VDD VSS VCORE VREF IB_BUF VREF buffer
+XBUF VDD VSS VCORE VREF IB_BUF VREF PDH PDHB buffer
 
 * Output wire to the pin
 CW_VREF VREF VSS 40f $ 300 um to the macro edge

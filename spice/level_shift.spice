@@ -35,19 +35,32 @@ Xtbn TB q VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u 
 Xtbp TB q VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 .ends level_shift_bit
 
-* A4..A0 carry the gain code to T and TB, and K4..K0 the TC code to U and UB.
+* A4..A0 carry the gain code to T and TB, K4..K0 the TC code to U and UB, and PD the power-down
+* request to PDH (high in power-down) and PDHB.
 .subckt level_shift VDD VDDD VSS A4 A3 A2 A1 A0 T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0
-+ K4 K3 K2 K1 K0 U4 U3 U2 U1 U0 UB4 UB3 UB2 UB1 UB0
++ K4 K3 K2 K1 K0 U4 U3 U2 U1 U0 UB4 UB3 UB2 UB1 UB0 PD PDH PDHB
 
 * Detect a missing VDDD
-* The pull-up gates sit on VDDD. They conduct fully only while VDDD is absent,
-* and 0.06 to 0.14 uA flows through the sense device in normal operation.
-Xpull1 sense VDDD pull1 VDD sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xpull2 pull1 VDDD pull2 VDD sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xpull3 pull2 VDDD pull3 VDD sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xpull4 pull3 VDDD VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* Long sense device puts the trip point at 0.7 to 0.8 V of VDDD
-Xsense sense VDDD VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The pull-up gates sit on VDDD. They conduct fully only while VDDD is absent, and about 31 nA
+* flows through the sense device in normal operation (tt). The detector also runs in power-down,
+* so the chain is long enough to keep within the power-down current.
+Xpull1 sense VDDD pull1 VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xpull2 pull1 VDDD pull2 VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xpull3 pull2 VDDD pull3 VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xpull4 pull3 VDDD pull4 VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xpull5 pull4 VDDD pull5 VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xpull6 pull5 VDDD pull6 VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xpull7 pull6 VDDD pull7 VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xpull8 pull7 VDDD VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Long sense device puts the trip point at 0.7 to 0.8 V of VDDD against the weaker chain
+Xsense sense VDDD VSS VSS sg13_hv_nmos w=0.3u l=12u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Hold the sense node up on a fast supply ramp
+* The long chain alone lags a 10 us ramp and left the latches unforced at ff_hot, which raised the
+* start-up overshoot. The capacitor lifts the sense node with VDD. It also slows the release once
+* VDDD is up, so valid codes can arrive up to about 4 us after VDDD at ss_cold, which is accepted
+* because the latches hold code 16 and PD low until then.
+XCS sense VDD cap_cmim w=11.5u l=11.5u $ about 0.2 pF
 
 * Buffer the detector
 Xdet1n early sense VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -71,4 +84,8 @@ Xtcbit3 VDD VDDD VSS K3 U3 UB3 present absent VSS level_shift_bit
 Xtcbit2 VDD VDDD VSS K2 U2 UB2 present absent VSS level_shift_bit
 Xtcbit1 VDD VDDD VSS K1 U1 UB1 present absent VSS level_shift_bit
 Xtcbit0 VDD VDDD VSS K0 U0 UB0 present absent VSS level_shift_bit
+
+* Shift the power-down request
+* Without VDDD the latch reads PD low, so the macro runs before the logic supply is up.
+Xpdbit VDD VDDD VSS PD PDH PDHB present absent VSS level_shift_bit
 .ends level_shift

@@ -22,3 +22,9 @@ Rk3 k3 tctrim3 1k
 Rk2 k2 tctrim2 1k
 Rk1 k1 tctrim1 1k
 Rk0 k0 tctrim0 1k
+
+* Power-down pin
+* PD stays low unless a deck sets vpd to 1. It follows VDDD through 1 kOhm like the trim bits.
+Vpd vpd 0 dc 0
+Bpd apd 0 V = v(vddd) * v(vpd)
+Rpd apd pd 1k
