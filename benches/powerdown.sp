@@ -15,17 +15,31 @@ Vddd vddd 0 {vddd}
 .control
 * Raise PD at 5 us and lower it at 45 us, with 10 ns edges
 alter @vpd[pwl] = [ 0 0 5u 0 5.01u 1 45u 1 45.01u 0 ]
-tran 10n 110u 0 20n
+tran 10n 125u 0 20n
 
 * Stop when the transient did not reach its end
 let time_end = time[length(time) - 1]
-if time_end < 110u - 1n
+if time_end < 125u - 1n
   echo "powerdown: transient stopped at $&time_end s, no figure"
   quit 1
 end
 
-* Current and VREF over the last 20 us of power-down
+* Supply current into the macro
 let idd = -(i(vdd) + i(vddd))
+
+* Write VREF, PD and the supply current on a 0.2 us grid for the datasheet
+set tranplot = $curplot
+setplot new
+compose time_grid start=0 stop=125u step=0.2u
+setscale time_grid
+let vref_grid = interpolate({$tranplot}.v(vref))
+let pd_grid = interpolate({$tranplot}.v(pd))
+let idd_grid = interpolate({$tranplot}.idd)
+set wr_singlescale
+wrdata powerdown.txt vref_grid pd_grid idd_grid
+setplot $tranplot
+
+* Current and VREF over the last 20 us of power-down
 meas tran idd_pd avg idd from=25u to=45u > /dev/null
 let vref_abs = abs(v(vref))
 meas tran vref_pd max vref_abs from=25u to=45u > /dev/null
@@ -33,7 +47,7 @@ let pd_current_na = idd_pd * 1e9
 let pd_vref_mv = vref_pd * 1e3
 
 * Check that VREF returns to its operating point
-meas tran final avg v(vref) from=105u to=110u > /dev/null
+meas tran final avg v(vref) from=120u to=125u > /dev/null
 let miss = abs(final - $vref_op)
 if miss > 1.2m
   echo "powerdown: VREF ends $&miss V from its operating point after the wake, no figure"
@@ -42,11 +56,11 @@ end
 
 * Time the wake from the falling edge of PD
 let error = abs(v(vref) - final)
-meas tran t_settle when error=1.2m cross=last from=45u to=110u > /dev/null
+meas tran t_settle when error=1.2m cross=last from=45u to=125u > /dev/null
 let wake_settle_us = (t_settle - 45u) * 1e6
 
 * Largest excursion above the final value after the wake, zero when VREF never passes it
-meas tran vref_peak max v(vref) from=45u to=110u > /dev/null
+meas tran vref_peak max v(vref) from=45u to=125u > /dev/null
 let wake_overshoot_mv = (vref_peak - final) * 1e3
 if wake_overshoot_mv < 0
   let wake_overshoot_mv = 0
@@ -57,15 +71,5 @@ echo "pd_vref_mv = $&pd_vref_mv"
 echo "wake_settle_us = $&wake_settle_us"
 echo "wake_overshoot_mv = $&wake_overshoot_mv"
 
-* Write VREF, PD and the supply current on a 0.2 us grid for the datasheet
-set tranplot = $curplot
-setplot new
-compose time_grid start=0 stop=110u step=0.2u
-setscale time_grid
-let vref_grid = interpolate({$tranplot}.v(vref))
-let pd_grid = interpolate({$tranplot}.v(pd))
-let idd_grid = interpolate({$tranplot}.idd)
-set wr_singlescale
-wrdata powerdown.txt vref_grid pd_grid idd_grid
 .endc
 .end

@@ -61,10 +61,11 @@ code 31 because it follows 1/Rbelow.
 | VDDD | supply | 1.08 to 1.32 V | logic level of the trim inputs |
 | TRIM4..TRIM0 | input | VDDD levels | gain code, TRIM4 the MSB |
 | TCTRIM4..TCTRIM0 | input | VDDD levels | TC code, TCTRIM4 the MSB |
+| PD | input | VDDD levels | power-down, high to power down |
 | VREF | output | 1.200 V after trim | reference, for a load of 100 pF |
 
-While VDDD is absent, the level shifter holds both codes at 16, so VREF comes up near its
-untrimmed value before the logic supply does.
+While VDDD is absent, the level shifter holds both codes at 16 and reads PD low, so VREF comes up
+near its untrimmed value before the logic supply does.
 
 The TC code k puts the sense point of Q1's load k taps above the collector end and that of Q2's
 load k taps below the supply end. The loop forces equal voltages at the two sense points, so the

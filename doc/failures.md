@@ -334,3 +334,30 @@ saturation and rings with about 100 mV peak to peak on VCORE until VDD reaches 1
 branch now releases the buffer near 1.9 V, which gives 3.28, 1.91 and 3.01 mV at tt, ss_cold and
 ff_hot (`signoff sim` of slowramp on the branch, extracted trim array, other blocks schematic),
 but the core still rings inside, and a fix of the core itself is still to come.
+
+## Slow wake with the error amplifier held at VDD
+The first power-down pulled both X and Y of the error amplifier to VDD. The macro drew 38.2 nA in
+power-down at tt, but VREF took 41.8 us to settle after PD fell (`signoff sim` of powerdown at tt,
+schematic with the trim array extracted). In a scratch ngspice run of that deck the core toggled
+with the kick for over 30 us, with VB between 0.4 and 0.9 V and X above 3 V. X at VDD had charged
+XCC to the full supply while OUT was held at VSS. After the wake the kick lifts VCORE, which lifts X
+above VDD through XCC, and only the starved tail can pull X back, so XMPO stays off and the core
+falls back each time the kick releases. The same happened with Y left free (scratch run).
+
+Pulling X to VSS instead, with a switch to keep XMPO off OUT, drew tens of uA in power-down. The
+sense nodes sit at VDD in power-down, so both input devices conduct, and current flows from Y
+through the pair and its degeneration resistors into the pull-down of X, which stood at 0.15 V
+(scratch run). The transient of that version crawled and was stopped after 30 minutes.
+
+The amplifier now leaves X free. Y is pulled to VDD, X settles about 1 V below VDD through the input
+pair, and a PMOS switch in series with XMPO's drain keeps it off OUT. At the wake XMPO conducts at
+once, as in a cold start. VREF settles 21.9 us after PD falls at tt (`signoff sim` of powerdown at
+tt on this design, schematic with the trim array extracted). X still rises slowly through the pair
+in power-down, and the bench holds PD for 40 us only, so a longer power-down is not covered.
+
+## Transient stops after a short power-down
+In scratch ngspice runs of the power-down deck at tt, a power-down of 5 us stopped the transient
+with 'timestep too small' in a Q1 unit within 10 ns of PD falling. It did so with every version of
+the error amplifier above, with a 200 ns edge on PD and with the default truncation error. With 10
+or 40 us of power-down the same decks ran. The cause was not found, and the bench holds PD for
+40 us.
