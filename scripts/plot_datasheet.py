@@ -138,6 +138,24 @@ def plot_startup(runs, out):
     return save(figure, out, "startup")
 
 
+def plot_powerdown(runs, out):
+    times, (vref, pd, current) = read_curves(runs / "powerdown" / "tt" / "powerdown.txt", 3)
+    figure, axes = new_axes()
+    micro = [1e6 * time for time in times]
+    axes.plot(micro, pd, label="PD")
+    axes.plot(micro, vref, label="VREF")
+    axes.set_xlabel("Time (µs)")
+    axes.set_ylabel("Voltage (V)")
+    axes.set_xlim(micro[0], micro[-1])
+    axes.legend(loc="upper left")
+
+    # Put the supply current on its own axis, on a log scale for the nA of power-down
+    supply = axes.twinx()
+    supply.semilogy(micro, [max(1e6 * value, 1e-3) for value in current], color="gray", linewidth=0.8)
+    supply.set_ylabel("Supply current (µA)")
+    return save(figure, out, "powerdown")
+
+
 def plot_psrr(runs, out):
     tables = [read_spectrum(runs / "psrr" / corner / "psrr.txt") for corner in CORNERS]
     figure, axes = new_axes()
@@ -169,6 +187,7 @@ PLOTS = {
     "tc2": plot_two_trims,
     "codes": plot_codes,
     "startup": plot_startup,
+    "powerdown": plot_powerdown,
     "psrr": plot_psrr,
     "noise": plot_noise,
 }

@@ -46,6 +46,9 @@ def write_runs(runs):
     write_table(runs / "startup" / "tt" / "startup.txt",
                 [(1e-7 * step, 1.2 * (1 - math.exp(-step / 80)), min(3.3, 3.3e-2 * step))
                  for step in range(1001)])
+    write_table(runs / "powerdown" / "tt" / "powerdown.txt",
+                [(1e-7 * step, 0 if 50 <= step < 450 else 1.2, 1.2 if 50 <= step < 450 else 0,
+                  4e-8 if 50 <= step < 450 else 1.1e-4) for step in range(1001)])
     write_table(runs / "noise" / "tt" / "noise.txt",
                 [(freq, 1e-7 * math.sqrt(1 + 1e3 / freq)) for freq in freqs[:81]])
     target = runs / "model" / "tt" / "model_codes.txt"
@@ -170,10 +173,10 @@ class PlotTest(unittest.TestCase):
         write_runs(self.runs)
         status, output, errors = run_main(["--runs", str(self.runs), str(self.out)])
         self.assertEqual(status, 0, errors)
-        self.assertIn("6 written", output)
+        self.assertIn("7 written", output)
         names = sorted(path.name for path in self.out.iterdir())
-        self.assertEqual(names, ["noise.png", "psrr.png", "startup.png", "vref_code.png", "vref_temperature.png",
-                                 "vref_temperature_two_trims.png"])
+        self.assertEqual(names, ["noise.png", "powerdown.png", "psrr.png", "startup.png", "vref_code.png",
+                                 "vref_temperature.png", "vref_temperature_two_trims.png"])
         for name in names:
             with self.subTest(name=name):
                 self.check_png(self.out / name)
@@ -184,7 +187,7 @@ class PlotTest(unittest.TestCase):
         status, _, errors = run_main(["--runs", str(self.runs), str(self.out)])
         self.assertEqual(status, 1)
         self.assertIn("ff_hot/psrr.txt: cannot read", errors)
-        self.assertIn("1 of 6 not made (psrr)", errors)
+        self.assertIn("1 of 7 not made (psrr)", errors)
         self.assertFalse((self.out / "psrr.png").exists())
         self.assertTrue((self.out / "noise.png").exists())
 
