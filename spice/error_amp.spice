@@ -27,11 +27,11 @@ XMP2 X Y VDD VDD sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 * Output stage, 9 uA with the divider current
 * X sits about 0.17 V above Y, because XMPO runs at a lower VSG than the long mirror. The 5 um pair
 * turns this into about -0.3 mV of systematic offset, the same on every part.
-XMPO OD X VDD VDD sg13_hv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122u pd=81.5u $ high gm for the output pole into the divider and XCFF
+XMPO OUT X VDD VDD sg13_hv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122u pd=81.5u $ high gm for the output pole into the divider and XCFF
 XMNL OUT IB VSS VSS sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ 4 uA sink, so the output device carries about 9 uA with the divider
 
 * Miller compensation with nulling resistor
-XRZ X XZ VSS rhigh w=1u l=45u b=0 $ 64 kOhm, zero near 0.6 MHz at tt, which returns the phase lost to the pair's gate load behind the tap trees
+XRZ X ZS VSS rhigh w=1u l=45u b=0 $ 64 kOhm, zero near 0.6 MHz at tt, which returns the phase lost to the pair's gate load behind the tap trees
 XCC XZ OUT cap_cmim w=57.7u l=57.7u $ about 5 pF, core loop crossing near 0.9 MHz at tt
 
 * Supply-ramp balance
@@ -44,10 +44,12 @@ XRY Y YR VSS rhigh w=1u l=167u b=0 $ 240 kOhm, 0.6 us with the capacitor
 XCY YR VSS cap_cmim w=40.8u l=40.8u $ about 2.5 pF, half of XCC
 
 * Power-down
-* X is left free, because held at VDD it charges XCC to the full supply and the wake then waits
-* for the starved tail to discharge it (doc/failures.md). The drain switch keeps XMPO off OUT.
+* The switch in series with XRZ opens in power-down, so XCC keeps its working charge while OUT is
+* held at VSS. At the wake X takes about the value it ran at, XMPO conducts at once, and OUT comes
+* up with the kick (doc/failures.md). X itself is held at VDD, so that XMPO cannot fight the pull-down.
 XMNPB IB PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bias diode off
 XMPPY Y PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror off
-XMPPO OUT PDH OD VDD sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ drain switch, about 0.5 kOhm, its pole with 9 pF far above the loop's crossing
+XMPPX X PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ output device off
+XMPPC XZ PDH ZS VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 2 kOhm on top of the 64 kOhm of XRZ
 XMNPO OUT PDH VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VCORE to VSS through about 9 pF of XCC and XCFF in under 1 us
 .ends error_amp

@@ -349,15 +349,21 @@ sense nodes sit at VDD in power-down, so both input devices conduct, and current
 through the pair and its degeneration resistors into the pull-down of X, which stood at 0.15 V
 (scratch run). The transient of that version crawled and was stopped after 30 minutes.
 
-The amplifier now leaves X free. Y is pulled to VDD, X settles about 1 V below VDD through the input
-pair, and a PMOS switch in series with XMPO's drain keeps it off OUT. At the wake XMPO conducts at
-once, as in a cold start. VREF settles 21.9 us after PD falls at tt (`signoff sim` of powerdown at
-tt on this design, schematic with the trim array extracted). X still rises slowly through the pair
-in power-down, and the bench holds PD for 40 us only, so a longer power-down is not covered.
+Leaving X free, with Y at VDD and a switch in series with XMPO's drain, put X about 1 V below VDD
+in power-down. The wake took 21.9 us at tt, 8.1 us at ff_hot and 62.8 us at ss_cold, against the
+50 us row (`signoff sim` of powerdown, schematic with the trim array extracted). The kick still
+pushed X up through XCC.
+
+X is now held at VDD again, and a PMOS switch in series with the nulling resistor XRZ opens in
+power-down. XCC then keeps the charge it had in operation while OUT is held at VSS, so at the wake
+X returns to about its working value, XMPO conducts at once and VCORE comes up with the kick. A
+scratch ngspice run of the power-down deck at ss_cold gave a wake of 12.4 us and 19.9 nA in
+power-down. The charge on XCC leaks through the switch's junction towards VDD, so a long
+power-down at high temperature can lose it. The bench holds PD for 40 us and does not cover that.
 
 ## Transient stops after a short power-down
 In scratch ngspice runs of the power-down deck at tt, a power-down of 5 us stopped the transient
-with 'timestep too small' in a Q1 unit within 10 ns of PD falling. It did so with every version of
-the error amplifier above, with a 200 ns edge on PD and with the default truncation error. With 10
-or 40 us of power-down the same decks ran. The cause was not found, and the bench holds PD for
+with 'timestep too small' in a Q1 unit within 10 ns of PD falling. It did so with X of the error
+amplifier held at VDD and Y either pulled up or left free, with a 200 ns edge on PD and with the
+default truncation error. With 10 or 40 us of power-down the same decks ran. The cause was not found, and the bench holds PD for
 40 us.
