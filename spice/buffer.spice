@@ -54,5 +54,5 @@ XCC4 ZC OUT cap_cmim w=58u l=58u
 XNPIB IB PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; IB mirror off
 XPPB PB PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; PB mirror off
 XPPBG PBG PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; tail and pull-up off
-XNVS OUT PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 100 pF to VSS in about 1 us, pA of leakage at VREF
+XNVS OUT PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 100 pF to VSS in about 1 us
 .ends buffer

@@ -17,7 +17,7 @@ XMPW4 W3 VSS W4 VDD sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68
 
 * Open the pull-up in power-down
 XMPWS W4 PDH VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ carries under 1 uA, so minimum size
-XMNG G PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds G low, off otherwise, where G is low anyway
+XMNG G PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds G low, so the kick stays off
 
 * Kick into the bases
 XMK VDD G KICK VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ source follower, off with G low and the bases above it
