@@ -140,8 +140,6 @@ def plot_startup(runs, out):
 
 def plot_powerdown(runs, out):
     times, (vref, pd, idd) = read_curves(runs / "powerdown" / "tt" / "powerdown.txt", 3)
-    if min(idd) <= 0:
-        raise MeasureError("powerdown.txt: a supply current is not positive, so it cannot go on a log axis")
     figure, axes = new_axes()
     micro = [1e6 * time for time in times]
     axes.plot(micro, pd, label="PD")
@@ -151,8 +149,9 @@ def plot_powerdown(runs, out):
     axes.set_xlim(micro[0], micro[-1])
 
     # Supply current on its own log axis, from about 100 uA down to tens of nA
+    # Internal nodes can return charge to VDD at the PD edges, so a reading below 1 nA is drawn at 1 nA.
     current = axes.twinx()
-    micro_amps = [1e6 * value for value in idd]
+    micro_amps = [max(1e6 * value, 1e-3) for value in idd]
     current.semilogy(micro, micro_amps, color="grey", linewidth=0.8, label="IDD")
     current.set_ylim(min(micro_amps) / 3, max(micro_amps) * 3)
     current.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))

@@ -1,6 +1,7 @@
 * Error amplifier
 
-.subckt error_amp VDD VSS INP INN OUT IB
+* PDH and PDHB (high and low in power-down) switch the amplifier off with OUT at VSS.
+.subckt error_amp VDD VSS INP INN OUT IB PDH PDHB
 
 * Bias diode, IB about 2 uA
 XMNB IB IB VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long L for accurate copies
@@ -30,7 +31,7 @@ XMPO OUT X VDD VDD sg13_hv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122u pd=81.
 XMNL OUT IB VSS VSS sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ 4 uA sink, so the output device carries about 9 uA with the divider
 
 * Miller compensation with nulling resistor
-XRZ X XZ VSS rhigh w=1u l=45u b=0 $ 64 kOhm, zero near 0.6 MHz at tt, which returns the phase lost to the pair's gate load behind the tap trees
+XRZ X ZS VSS rhigh w=1u l=45u b=0 $ 64 kOhm, zero near 0.6 MHz at tt, which returns the phase lost to the pair's gate load behind the tap trees
 XCC XZ OUT cap_cmim w=57.7u l=57.7u $ about 5 pF, core loop crossing near 0.9 MHz at tt
 
 * Supply-ramp balance
@@ -41,4 +42,14 @@ XCC XZ OUT cap_cmim w=57.7u l=57.7u $ about 5 pF, core loop crossing near 0.9 MH
 * A full-size branch makes the core toggle with the kick at ss_cold.
 XRY Y YR VSS rhigh w=1u l=167u b=0 $ 240 kOhm, 0.6 us with the capacitor
 XCY YR VSS cap_cmim w=40.8u l=40.8u $ about 2.5 pF, half of XCC
+
+* Power-down
+* The switch in series with XRZ opens in power-down, so XCC keeps its working charge while OUT is
+* held at VSS. At the wake X takes about the value it ran at, XMPO conducts at once, and OUT comes
+* up with the kick (doc/failures.md). X itself is held at VDD, so that XMPO cannot fight the pull-down.
+XMNPB IB PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bias diode off
+XMPPY Y PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror off
+XMPPX X PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ output device off
+XMPPC XZ PDH ZS VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 2 kOhm on top of the 64 kOhm of XRZ
+XMNPO OUT PDH VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VCORE to VSS through about 9 pF of XCC and XCFF in under 1 us
 .ends error_amp

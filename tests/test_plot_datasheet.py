@@ -219,14 +219,13 @@ class PlotTest(unittest.TestCase):
         self.assertIn("ss_cold_temp_27/tc.txt: cannot read", errors)
         self.assertFalse((self.out / "vref_temperature_two_trims.png").exists())
 
-    def test_powerdown_needs_positive_current(self):
+    def test_powerdown_with_negative_current(self):
         rows = powerdown_rows()
-        rows[100] = rows[100][:3] + (0.0,)
+        rows[25] = rows[25][:3] + (-2e-6,)
         write_table(self.runs / "powerdown" / "tt" / "powerdown.txt", rows)
         status, _, errors = run_main(["--runs", str(self.runs), "--only", "powerdown", str(self.out)])
-        self.assertEqual(status, 1)
-        self.assertIn("not positive", errors)
-        self.assertFalse((self.out / "powerdown.png").exists())
+        self.assertEqual(status, 0, errors)
+        self.check_png(self.out / "powerdown.png")
 
     def test_powerdown_needs_three_curves(self):
         write_table(self.runs / "powerdown" / "tt" / "powerdown.txt",

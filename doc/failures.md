@@ -341,3 +341,36 @@ reaches 1.9 V. The buffer's headroom replica XPIR went from 5 to 1 um wide, so t
 releases VREF near 1.9 V of VDD, after the ringing. The overshoot is now 3.01 mV at ff_hot
 (`signoff sim` of slowramp at ff_hot on 2070e35, extracted trim array, other blocks schematic).
 The core itself still rings below 1.9 V, which VREF does not show.
+
+## Slow wake with the error amplifier held at VDD
+The first power-down pulled both X and Y of the error amplifier to VDD. The macro drew 38.2 nA in
+power-down at tt, but VREF took 41.8 us to settle after PD fell (`signoff sim` of powerdown at tt,
+schematic with the trim array extracted). In a scratch ngspice run of that deck the core toggled
+with the kick for over 30 us, with VB between 0.4 and 0.9 V and X above 3 V. X at VDD had charged
+XCC to the full supply while OUT was held at VSS. After the wake the kick lifts VCORE, which lifts X
+above VDD through XCC, and only the starved tail can pull X back, so XMPO stays off and the core
+falls back each time the kick releases. The same happened with Y left free (scratch run).
+
+Pulling X to VSS instead, with a switch to keep XMPO off OUT, drew tens of uA in power-down. The
+sense nodes sit at VDD in power-down, so both input devices conduct, and current flows from Y
+through the pair and its degeneration resistors into the pull-down of X, which stood at 0.15 V
+(scratch run). The transient of that version crawled and was stopped after 30 minutes.
+
+Leaving X free, with Y at VDD and a switch in series with XMPO's drain, put X about 1 V below VDD
+in power-down. The wake took 21.9 us at tt, 8.1 us at ff_hot and 62.8 us at ss_cold, against the
+50 us row (`signoff sim` of powerdown, schematic with the trim array extracted). The kick still
+pushed X up through XCC.
+
+X is now held at VDD again, and a PMOS switch in series with the nulling resistor XRZ opens in
+power-down. XCC then keeps the charge it had in operation while OUT is held at VSS, so at the wake
+X returns to about its working value, XMPO conducts at once and VCORE comes up with the kick. A
+scratch ngspice run of the power-down deck at ss_cold gave a wake of 12.4 us and 19.9 nA in
+power-down. The charge on XCC leaks through the switch's junction towards VDD, so a long
+power-down at high temperature can lose it. The bench holds PD for 40 us and does not cover that.
+
+## Transient stops after a short power-down
+In scratch ngspice runs of the power-down deck at tt, a power-down of 5 us stopped the transient
+with 'timestep too small' in a Q1 unit within 10 ns of PD falling. It did so with X of the error
+amplifier held at VDD and Y either pulled up or left free, with a 200 ns edge on PD and with the
+default truncation error. With 10 or 40 us of power-down the same decks ran. The cause was not found, and the bench holds PD for
+40 us.
