@@ -192,10 +192,10 @@ XRCB2 RCBA RCBB VSS rhigh w=1u l=60u b=0
 XRCB3 RCBB VSS VSS rhigh w=1u l=24u b=0 $ 0.4 of a unit
 
 * Power-down
-* RB carries only a few nA, so its switch is long and narrow. Each pA that it leaks into RB takes
-* 19 pA from MPM's copy of the base current.
+* The replica's mirror needs no switch of its own, because QX and QR stop with the cascodes. A
+* pull-up on RB also lost the operating point from the high wrong state, and each pA that it
+* leaked into RB took 19 pA from MPM's copy of the base current.
 XMPPB PB PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ every bias mirror off
-XMPRB RB PDHB VDD VDD sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ replica mirror off
 XMNVC VCAS PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cascodes off, so no leg conducts
 
 .ends brokaw_core

@@ -374,3 +374,12 @@ with 'timestep too small' in a Q1 unit within 10 ns of PD falling. It did so wit
 amplifier held at VDD and Y either pulled up or left free, with a 200 ns edge on PD and with the
 default truncation error. With 10 or 40 us of power-down the same decks ran. The cause was not found, and the bench holds PD for
 40 us.
+
+## High wrong state lost with the power-down switches
+With the power-down switches merged into the corrected core, the wrong-state bench at tt lost the
+operating point from the high nodeset (VCORE at VDD, VB at 0.8 VDD), and the AC analysis stopped
+on a Q1 unit with 'timestep too small'. Scratch ngspice runs of that deck, one block's switches
+removed at a time, found it in the core. Removing either the pull-up on PB or the one on RB, the
+replica mirror's gate, brought the point back (PSRR 71.69 dB). The pull-up on RB was removed. QX
+and QR stop with the cascodes in power-down, so RB needs no switch, and its leakage into RB took
+19 times as much from MPM's copy of the base current in operation.
