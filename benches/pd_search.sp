@@ -77,6 +77,7 @@ if tdone < 160u
   echo "code = $&final"
 else
   echo "pd_search: the search did not finish"
+  quit 1
 end
 
 * Write VREF, PD and the code on a 0.2 us grid
