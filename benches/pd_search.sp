@@ -12,7 +12,7 @@ Cload vref 0 100p
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vddd vddd 0 {vddd}
 
-* Power down for 10 us while bit 3 is on trial, and wake 5 us before its compare
+* Power down for 10 us while bit 3 is on trial, and wake about 7 us before its compare
 Vpd apd 0 pwl(0 0 75u 0 75.01u {vddd} 85u {vddd} 85.01u 0)
 Rpd apd pd 1k
 
