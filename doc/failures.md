@@ -383,3 +383,11 @@ removed at a time, found it in the core. Removing either the pull-up on PB or th
 replica mirror's gate, brought the point back (PSRR 71.69 dB). The pull-up on RB was removed. QX
 and QR stop with the cascodes in power-down, so RB needs no switch, and its leakage into RB took
 19 times as much from MPM's copy of the base current in operation.
+
+## Slow ramp at ss_cold with the PMOS switch at the nulling resistor
+With the PMOS switch alone in series with XRZ, the slow-ramp transient at ss_cold ran for over
+20 minutes in CI, where it had taken about 2 minutes, and its overshoot rose from 1.91 to 4.03 mV.
+X sits about 0.9 V below VDD, so on the ramp below about 2 V the PMOS has too little gate drive
+and the nulling resistor opens while the core loop already runs. An NMOS with its gate on PDHB
+beside it makes a transmission gate, and the scratch run of that deck then took 148 s with an
+overshoot of 2.02 mV (1.91 mV without any switch).
