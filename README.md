@@ -9,6 +9,9 @@ production by a binary search of five compare steps against the tester's compare
 loads, which scales the PTAT term by about 0.45% a step, and it is searched at 27 C in the same
 insertion, ahead of the gain search. The macro runs from 2.7 to 3.6 V (VDD), takes both codes at
 1.2 V logic levels (VDDD), and works from -40 to 125 C. Both codes read 16 while VDDD is absent.
+R1 ends in a silicided resistor, whose TC bends the PTAT term against the curvature of VBE, so the
+TC after both trims is a few ppm/C. A PD input (VDDD levels, high to power down) turns every bias
+off and holds VREF at VSS, and the macro then draws tens of nA.
 
 The selected tap of the string connects to the bases through a tree of transmission gates, so the
 switches carry only base current and their resistance stays out of the divider ratio. A replica of
@@ -37,8 +40,9 @@ that array as extracted from its layout.
               └──────▲────────────────────┼────────────────────────────────┘
                      │ T4..T0, TB4..TB0   │ (VDD levels)
               ┌──────┴────────────────────┴──┐
- TRIM4..0 ───►│ level_shift, ten bits        │◄─── TCTRIM4..0
-              └──────────────────────────────┘
+ TRIM4..0 ───►│ level_shift, eleven bits     │◄─── TCTRIM4..0
+              └──────────────▲───────────────┘
+                             PD (PDH and PDHB to every block)
  trim_ctrl (SystemVerilog, 1.2 V logic) runs both searches against the tester's compare bit,
  drives TRIM4..0 and TCTRIM4..0 and leaves both codes on its fuse pins
 ```

@@ -8,7 +8,9 @@ that voltage onto VREF and into 100 pF. A 5-bit gain code moves the tap, and one
 by about 2.5 mV. A second 5-bit code sets the TC. It moves the error amplifier's inputs along taps
 of the two collector loads, which sets the ratio of the two legs' currents and with it the PTAT
 term. Both codes are found in production by binary searches at 27 C, five compares each, and are
-then programmed into fuses. A part can also be trimmed with the gain code alone.
+then programmed into fuses. A part can also be trimmed with the gain code alone. R1 ends in a
+silicided resistor whose TC bends the PTAT term against the curvature of VBE, and a PD input
+powers the macro down with VREF held at VSS.
 
 The taps of the divider connect to the bases through a tree of transmission gates, so the
 switches carry only base current and their resistance stays out of the gain. A replica of Q1
@@ -38,8 +40,9 @@ with that array extracted from its layout.
               └──────▲────────────────────┼────────────────────────────────┘
                      │ T4..T0, TB4..TB0   │ (VDD levels)
               ┌──────┴────────────────────┴──┐
- TRIM4..0 ───►│ level_shift, ten bits        │◄─── TCTRIM4..0
-              └──────────────────────────────┘
+ TRIM4..0 ───►│ level_shift, eleven bits     │◄─── TCTRIM4..0
+              └──────────────▲───────────────┘
+                             PD (PDH and PDHB to every block)
 
  tester ──clk, start, phase, cmp──► trim_ctrl ──code[4:0]────► TRIM4..0
  fuses  ──stored[9:0]─────────────►           ──tccode[4:0]──► TCTRIM4..0
@@ -269,6 +272,45 @@ fitted, and run steps 1, 2 and 5 to 9 with the gain threshold alone.
 
 A start held high through reset launches no new search, because the synchroniser resets high. A
 new search needs start to be seen low at a clock edge and then to rise.
+
+## Power-down
+
+PD is a VDDD-level input, high to power down, and it passes the level shifter with the codes.
+While PD is high every bias mirror is off, the start-up's pull-up chain is open, the error
+amplifier's output and VCORE are pulled to VSS, and an NMOS switch holds VREF at VSS, so a
+regulator never sees a floating reference. The level shifter and its VDDD-absent detector stay
+powered, so the codes on TRIM4..0 and TCTRIM4..0 are held through a power-down, and the detector's
+chain sets most of the power-down current. While VDDD is absent PD reads low.
+
+When PD falls, the macro starts again from the zero state as it does on a supply ramp, with the
+codes that the pins hold at that moment. The error amplifier's compensation capacitor keeps its
+working charge through a power-down, which is what makes the wake fast. The powerdown bench holds
+PD high for 40 us. A much longer power-down at 125 C can let that charge leak away, and the wake
+then takes longer. This was not simulated.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| pd_current_tt | current from VDD and VDDD with PD high, from a transient | 100 nA or less at tt | PDTT |  |  |
+| pd_current | the same current at every corner | 1 uA or less | PDC |
+| pd_vref | VREF with PD high | 10 mV or less | PDV |
+| wake_settle | time from PD falling until VREF stays within 1.2 mV of its final value | 50 us or less | PDW |
+| wake_overshoot | VREF above its final value after the wake | 12 mV or less | PDO |
+
+A PD cycle at tt, from the powerdown bench, with the supply current on the right-hand axis:
+
+![PD cycle](plots/powerdown.png)
+
+Hold PD low during a trim search. PD raised for 10 us while bit 3 of a gain search was on trial at
+tt (`benches/pd_search.sp`, run once outside CI) took VREF to about 0 V within 1 us, and VREF was
+back at 1.18 V about 7 us after PD fell. The trim pins kept code 8 throughout. That compare came
+about 7 us after the wake and was far from the threshold, so the search still ended at code 14
+with 1.2001 V. A wake just before a close compare would give a wrong bit, because VREF is still
+rising. A code that changes while PD is high takes effect at the wake. Code 16 stepped to 0 in
+power-down settled after the wake in 6.9 us at 1.1662 V with 0.94 mV of overshoot, and a step to
+31 followed 1 us later by a power-down settled 7.5 us after the wake at 1.244 V with 0.97 mV
+(`benches/pd_codestep.sp` at tt). Both runs were made on the power-down circuit before the
+curvature correction was merged and before the transmission gate at the nulling resistor, with
+the trim array extracted and the other blocks as schematics.
 
 ## Real-number model
 
