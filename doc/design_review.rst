@@ -252,16 +252,19 @@ trim array extracted and every other block as schematic.
      - medium
      - The buffer's class-A output stage went from 40 to 36 uA, which pays for the replica's
        2.4 uA and its mirror. The detector of the level shifter is shared by all ten bits. The
-       macro draws 113.61 uA at tt (CI). The power-down part of the case is built on the branch
-       ``powerdown``: a series switch opens the start-up's pull-up chain, and the detector's
-       chain is four times as long, which gives 37.8, 19.6 and 270.4 nA in power-down at tt,
-       ss_cold and ff_hot (``signoff sim`` of its powerdown bench, extracted trim array, other
-       blocks schematic). The longer chain lagged a 10 us ramp and left the code latches
-       unforced at 125 C, which raised the fast-ramp overshoot at ff_hot from 2.19 to 6.53 mV;
-       0.2 pF from the detector's sense node to VDD brings it to 2.37 mV on the branch. It is
-       not merged yet, because the branch has not been through CI.
-     - Row supply_two_trims (113.82 uA or less at tt), and on the branch the rows pd_current
-       and pd_current_tt.
+       macro draws SUPPLY_TT uA at tt (CI). In power-down a series switch opens the start-up's
+       pull-up chain, and the detector's chain is eight devices of 0.3/40 um, which gives
+       PD_TT, PD_SS and PD_FF nA at tt, ss_cold and ff_hot (CI). The longer chain lagged a 10 us
+       ramp and left the code latches unforced at 125 C, which raised the fast-ramp overshoot at
+       ff_hot, so 0.2 pF from the detector's sense node to VDD lifts it with the supply. The
+       error amplifier's nulling resistor is switched off in power-down so that XCC keeps its
+       charge, which brings the wake to WAKE_TT, WAKE_SS and WAKE_FF us (CI). The replica mirror's
+       gate got no pull-up, because one lost the operating point from the high wrong state
+       (``doc/failures.md``).
+     - Row supply_two_trims (113.82 uA or less at tt), and the powerdown bench's rows
+       pd_current_tt, pd_current, pd_vref, wake_settle and wake_overshoot at every corner, with
+       the planted fault pd_pullup_clamped (the pull-up's series switch held on), caught by
+       pd_current_tt.
    * - 19. With the gain trim alone the TC over mismatch passes at tt but not at the slow
        corner: 10 held-out seeds at ss_cold reached 69.6 ppm/C.
      - high

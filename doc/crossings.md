@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges. The corners are defined in `benches/crossings.toml`. This file is written by `make crossings` (scripts/records.py), and every figure below comes from that run on revision 532534b.
+Each block's shortest bench was run once at the crossings of the specification's ranges. The corners are defined in `benches/crossings.toml`. This file is written by `make crossings` (scripts/records.py), and every figure below comes from that run on revision 814f4cc.
 
     signoff sim benches/crossings.toml core dac psrr core_loop buffer_loop startup --corner ss_cold_3v6,ff_hot_2v7,ss_hot_2v7,ff_cold_3v6,sf,fs,ss_fast_passives,ff_slow_passives -j 3 --out /work/rec/build/crossings/blocks
     signoff sim benches/crossings.toml recover slowramp --corner ss_cold,ff_hot_2v7 -j 3 --out /work/rec/build/crossings/stick
@@ -9,21 +9,21 @@ Not a sign-off. Schematic of buffer, brokaw_core, error_amp, startup, tc_trim an
 
 ## Rows at the crossings
 
-row trim_step, met on the schematic: 2.535242 mV (at least 2, at most 3) at ss_fast_passives; 8 values from 2.4885 to 2.5352
-row trim_span, met on the schematic: 22.12442 mV (at least 0) at ss_fast_passives; 8 values from 22.124 to 38.495
-row dnl, met on the schematic: 0.06436105 LSB (at most 0.5) at ff_cold_3v6; 8 values from 0.064289 to 0.064361
-row monotonic, met on the schematic: 2.337739 mV (at least 0) at ff_slow_passives; 8 values from 2.3377 to 2.3818
-row psrr, met on the schematic: 64.3654 dB (at least 50) at ss_cold_3v6; 8 values from 64.365 to 80.71
-row settle, met on the schematic: 19.008 us (at most 50) at ss_cold_3v6; 8 values from 12.353 to 19.008
-row startup_off, met on the schematic: 5.48616e-32 nA (at most 100) at ss_cold_3v6; 8 values from 5.4862e-32 to 9.9719e-16
-row vce_max, met on the schematic: 0.850686 V (at most 1.4) at ss_cold_3v6; 8 values from 0.68329 to 0.85069
-row buffer_pm, met on the schematic: 79.2967 deg (at least 55) at ff_cold_3v6; 8 values from 79.297 to 82.78
-row core_pm, met on the schematic: 66.31695 deg (at least 55) at ff_hot_2v7; 8 values from 66.317 to 93.513
-row overshoot_fast_ramp, met on the schematic: 0.576297 mV (at most 12) at ff_cold_3v6; 8 values from 0 to 0.5763
-row cascode_bias_margin, met on the schematic: 0.120305 V (at least 0.1) at ss_hot_2v7; 8 values from 0.1203 to 1.3309
-row startup_recover, met on the schematic: 14.7668 us (at most 50) at ss_cold; 2 values from 5.11 to 14.767
+row trim_step, met on the schematic: 2.529156 mV (at least 2, at most 3) at ss_hot_2v7; 8 values from 2.4865 to 2.5292
+row trim_span, met on the schematic: 24.81829 mV (at least 0) at ss_hot_2v7; 8 values from 24.818 to 37.72
+row dnl, met on the schematic: 0.06436415 LSB (at most 0.5) at ff_cold_3v6; 8 values from 0.064297 to 0.064364
+row monotonic, met on the schematic: 2.335863 mV (at least 0) at ff_slow_passives; 8 values from 2.3359 to 2.376
+row psrr, met on the schematic: 65.1638 dB (at least 50) at ss_cold_3v6; 8 values from 65.164 to 84.003
+row settle, met on the schematic: 19.7392 us (at most 50) at ss_cold_3v6; 8 values from 12.937 to 19.739
+row startup_off, met on the schematic: 1.35989e-31 nA (at most 100) at ss_cold_3v6; 8 values from 1.3599e-31 to 1.8585e-15
+row vce_max, met on the schematic: 0.837199 V (at most 1.4) at ss_cold_3v6; 8 values from 0.69405 to 0.8372
+row buffer_pm, met on the schematic: 79.14651 deg (at least 55) at ff_cold_3v6; 8 values from 79.147 to 82.65
+row core_pm, met on the schematic: 71.69619 deg (at least 55) at ff_hot_2v7; 8 values from 71.696 to 97.488
+row overshoot_fast_ramp, met on the schematic: 0.65071 mV (at most 12) at ff_cold_3v6; 8 values from 0 to 0.65071
+row cascode_bias_margin, met on the schematic: 0.154507 V (at least 0.1) at ss_hot_2v7; 8 values from 0.15451 to 1.3675
+row startup_recover, met on the schematic: 15.6381 us (at most 50) at ss_cold; 2 values from 5.4172 to 15.638
 row startup_slow, met on the schematic: 0 us (at most 50) at ss_cold; 2 values from 0 to 0
-row overshoot_slow_ramp, met on the schematic: 1.22741 mV (at most 12) at ss_cold; 2 values from 0.61904 to 1.2274
+row overshoot_slow_ramp, met on the schematic: 2.12682 mV (at most 12) at ff_hot_2v7; 2 values from 1.9121 to 2.1268
 
 ## Figures
 
@@ -31,66 +31,66 @@ row overshoot_slow_ramp, met on the schematic: 1.22741 mV (at most 12) at ss_col
 
 | Figure | ss_cold_3v6 | ff_hot_2v7 | ss_hot_2v7 | ff_cold_3v6 | sf | fs | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| vcas_headroom_v | 1.449 | 0.547 | 0.4757 | 1.541 | 1.137 | 1.194 | 1.076 | 1.247 |
-| mpcas_margin_v | 1.3 | 0.2075 | 0.1865 | 1.369 | 0.9254 | 0.9796 | 0.8383 | 1.05 |
-| ea_pair_margin_v | 0.6847 | 0.6849 | 0.7719 | 0.6326 | 0.7678 | 0.6644 | 0.658 | 0.7577 |
-| vce_q1_op_v | 0.7601 | 0.5869 | 0.5688 | 0.7671 | 0.6872 | 0.6886 | 0.7061 | 0.6761 |
-| vce_q3_op_v | 0.8191 | 0.6527 | 0.6545 | 0.8173 | 0.7532 | 0.7532 | 0.7642 | 0.7447 |
-| mpcas_margin_tc31_v | 1.263 | 0.138 | 0.1203 | 1.331 | 0.876 | 0.9305 | 0.787 | 1.002 |
-| divider_cold_na | 0.5827 | 0.9908 | 1.137 | 0.6533 | 0.7363 | 0.7843 | 2.264 | 0.2819 |
-| divider_hot_na | 4.092 | 4.118 | 5.453 | 3.483 | 4.114 | 4.239 | 14.9 | 0.5957 |
-| bases_cold_na | 52.69 | 20.42 | 52.7 | 20.41 | 33.14 | 33.14 | 62.98 | 17.21 |
-| bases_hot_na | 247.7 | 94.97 | 247.7 | 94.94 | 155 | 155 | 302.1 | 78.21 |
-| vb_zero_tc_v | 1.051 | 1.04 | 1.051 | 1.04 | 1.044 | 1.044 | 1.058 | 1.036 |
-| temp_zero_tc_c | 125 | 20 | 125 | 20 | 50 | 50 | 125 | -15 |
-| vb_cold_v | 1.047 | 1.039 | 1.047 | 1.039 | 1.042 | 1.042 | 1.05 | 1.036 |
-| vb_hot_v | 1.051 | 1.039 | 1.051 | 1.039 | 1.044 | 1.044 | 1.058 | 1.032 |
+| vcas_headroom_v | 1.478 | 0.5821 | 0.5051 | 1.572 | 1.17 | 1.226 | 1.11 | 1.277 |
+| mpcas_margin_v | 1.331 | 0.2479 | 0.2192 | 1.404 | 0.9615 | 1.016 | 0.8778 | 1.084 |
+| ea_pair_margin_v | 0.6894 | 0.6935 | 0.7776 | 0.6389 | 0.774 | 0.6707 | 0.6659 | 0.7628 |
+| vce_q1_op_v | 0.7544 | 0.5798 | 0.5634 | 0.7604 | 0.6804 | 0.682 | 0.6986 | 0.67 |
+| vce_q3_op_v | 0.815 | 0.6484 | 0.6509 | 0.813 | 0.7486 | 0.7487 | 0.7595 | 0.7403 |
+| mpcas_margin_tc31_v | 1.296 | 0.1802 | 0.1545 | 1.367 | 0.9142 | 0.9684 | 0.8286 | 1.038 |
+| divider_cold_na | 0.4009 | 0.8968 | 0.9526 | 0.5602 | 0.6065 | 0.6524 | 1.95 | 0.2292 |
+| divider_hot_na | 3.433 | 3.713 | 4.784 | 3.081 | 3.604 | 3.729 | 13.54 | 0.404 |
+| bases_cold_na | 52.51 | 20.33 | 52.52 | 20.32 | 33.02 | 33.01 | 62.67 | 17.15 |
+| bases_hot_na | 246.8 | 94.5 | 246.8 | 94.47 | 154.4 | 154.4 | 300.6 | 77.96 |
+| vb_zero_tc_v | 1.033 | 1.02 | 1.033 | 1.02 | 1.024 | 1.024 | 1.036 | 1.018 |
+| temp_zero_tc_c | 125 | -40 | 125 | -40 | 125 | 125 | 125 | -40 |
+| vb_cold_v | 1.029 | 1.02 | 1.029 | 1.02 | 1.024 | 1.024 | 1.031 | 1.018 |
+| vb_hot_v | 1.033 | 1.017 | 1.033 | 1.017 | 1.024 | 1.024 | 1.036 | 1.014 |
 | vbe_q1_cold_v | 0.7465 | 0.7391 | 0.7465 | 0.7391 | 0.742 | 0.742 | 0.7499 | 0.7357 |
-| vbe_q1_hot_v | 0.5238 | 0.511 | 0.5238 | 0.511 | 0.516 | 0.516 | 0.5299 | 0.5049 |
-| vbe_q2_cold_v | 0.7041 | 0.6968 | 0.7041 | 0.6968 | 0.6997 | 0.6997 | 0.7076 | 0.6934 |
+| vbe_q1_hot_v | 0.5237 | 0.511 | 0.5237 | 0.511 | 0.516 | 0.516 | 0.5299 | 0.5048 |
+| vbe_q2_cold_v | 0.7041 | 0.6968 | 0.7042 | 0.6968 | 0.6997 | 0.6997 | 0.7076 | 0.6934 |
 | vbe_q2_hot_v | 0.4494 | 0.4367 | 0.4494 | 0.4367 | 0.4417 | 0.4417 | 0.4556 | 0.4305 |
-| beta_q1_cold | 657.3 | 2110 | 657.3 | 2110 | 1155 | 1155 | 664.3 | 2081 |
-| beta_q1_hot | 243.1 | 792.4 | 243.1 | 792.6 | 430.4 | 430.5 | 244.6 | 785.9 |
-| beta_q2_cold | 565.4 | 1713 | 565.3 | 1714 | 972.4 | 972.4 | 573.8 | 1673 |
-| beta_q2_hot | 224.2 | 704.9 | 224.2 | 705.3 | 391.8 | 391.8 | 226.1 | 695.6 |
+| beta_q1_cold | 657.3 | 2110 | 657.2 | 2110 | 1154 | 1155 | 664.3 | 2081 |
+| beta_q1_hot | 243.1 | 792.3 | 243.1 | 792.5 | 430.4 | 430.4 | 244.6 | 785.8 |
+| beta_q2_cold | 565.3 | 1712 | 565.2 | 1713 | 972.1 | 972.2 | 573.7 | 1672 |
+| beta_q2_hot | 224.2 | 704.7 | 224.1 | 705.1 | 391.8 | 391.8 | 226.1 | 695.4 |
 
 ### dac
 
 | Figure | ss_cold_3v6 | ff_hot_2v7 | ss_hot_2v7 | ff_cold_3v6 | sf | fs | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| step_mv | 2.515 | 2.497 | 2.528 | 2.497 | 2.509 | 2.509 | 2.535 | 2.489 |
-| step_min_mv | 2.363 | 2.345 | 2.375 | 2.346 | 2.357 | 2.357 | 2.382 | 2.338 |
-| dnl_max_lsb | 0.06436 | 0.06432 | 0.06429 | 0.06436 | 0.06435 | 0.06434 | 0.0643 | 0.06436 |
-| span_margin_mv | 30.71 | 37.76 | 25.42 | 38.5 | 33.8 | 33.79 | 22.12 | 34.03 |
+| step_mv | 2.517 | 2.489 | 2.529 | 2.496 | 2.505 | 2.505 | 2.529 | 2.487 |
+| step_min_mv | 2.364 | 2.338 | 2.376 | 2.345 | 2.353 | 2.353 | 2.376 | 2.336 |
+| dnl_max_lsb | 0.06436 | 0.06432 | 0.0643 | 0.06436 | 0.06435 | 0.06435 | 0.06431 | 0.06436 |
+| span_margin_mv | 29.94 | 34.25 | 24.82 | 37.72 | 35.53 | 35.51 | 24.82 | 33.07 |
 
 ### psrr
 
 | Figure | ss_cold_3v6 | ff_hot_2v7 | ss_hot_2v7 | ff_cold_3v6 | sf | fs | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| psrr_db | 64.37 | 80.71 | 68.42 | 73.52 | 70.06 | 70.58 | 74.88 | 67.04 |
+| psrr_db | 65.16 | 84 | 69.2 | 75.63 | 71.4 | 72.06 | 77.03 | 68.1 |
 
 ### core_loop
 
 | Figure | ss_cold_3v6 | ff_hot_2v7 | ss_hot_2v7 | ff_cold_3v6 | sf | fs | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| pm_deg | 93.51 | 66.32 | 85 | 81.51 | 86.42 | 85.76 | 76.79 | 90.93 |
-| ugf_hz | 9.168e+05 | 1.007e+06 | 7.807e+05 | 1.034e+06 | 9.385e+05 | 9.414e+05 | 9.875e+05 | 9.348e+05 |
+| pm_deg | 97.49 | 71.7 | 90.58 | 86.38 | 91.82 | 91.21 | 82.87 | 95.55 |
+| ugf_hz | 1.009e+06 | 1.015e+06 | 7.998e+05 | 1.066e+06 | 9.764e+05 | 9.791e+05 | 1.014e+06 | 9.91e+05 |
 
 ### buffer_loop
 
 | Figure | ss_cold_3v6 | ff_hot_2v7 | ss_hot_2v7 | ff_cold_3v6 | sf | fs | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| pm_deg | 81.94 | 80.4 | 82.78 | 79.3 | 81.14 | 81.46 | 79.72 | 82.64 |
-| ugf_hz | 1.28e+05 | 2.93e+05 | 1.566e+05 | 2.414e+05 | 1.869e+05 | 1.843e+05 | 2.495e+05 | 1.455e+05 |
+| pm_deg | 81.82 | 80.22 | 82.65 | 79.15 | 81 | 81.32 | 79.56 | 82.5 |
+| ugf_hz | 1.218e+05 | 2.817e+05 | 1.513e+05 | 2.292e+05 | 1.789e+05 | 1.764e+05 | 2.384e+05 | 1.395e+05 |
 
 ### startup
 
 | Figure | ss_cold_3v6 | ff_hot_2v7 | ss_hot_2v7 | ff_cold_3v6 | sf | fs | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| settle_us | 19.01 | 12.35 | 15.95 | 13 | 14.49 | 14.82 | 12.74 | 17.08 |
-| overshoot_mv | 0.004605 | 0.003096 | 0.003363 | 0.5763 | 0 | 0 | 0.00363 | 0 |
-| kick_na | 5.486e-32 | 9.972e-16 | 1.338e-16 | 1.437e-30 | 1.657e-23 | 5.068e-23 | 6.186e-24 | 1.314e-22 |
-| vce_max_v | 0.8507 | 0.6833 | 0.7109 | 0.8311 | 0.7677 | 0.7676 | 0.7758 | 0.7624 |
+| settle_us | 19.74 | 13.13 | 17.1 | 13.29 | 14.78 | 15.33 | 12.94 | 17.67 |
+| overshoot_mv | 0 | 0.00231 | 0.004755 | 0.6507 | 0.003932 | 0 | 0.003819 | 0.002794 |
+| kick_na | 1.36e-31 | 1.859e-15 | 2.271e-16 | 3.768e-30 | 3.616e-23 | 1.105e-22 | 1.404e-23 | 2.774e-22 |
+| vce_max_v | 0.8372 | 0.694 | 0.7076 | 0.8269 | 0.7634 | 0.7633 | 0.7711 | 0.7582 |
 
 ## Wrong states at the lowest supply
 
@@ -100,11 +100,11 @@ The recover and slowramp benches at ss, -40 C, 2.7 V (ss_cold) and ff, 125 C, 2.
 
 | Figure | ss_cold | ff_hot_2v7 |
 |---|---|---|
-| settle_us | 14.77 | 5.11 |
+| settle_us | 15.64 | 5.417 |
 
 ### slowramp
 
 | Figure | ss_cold | ff_hot_2v7 |
 |---|---|---|
 | settle_us | 0 | 0 |
-| overshoot_mv | 1.227 | 0.619 |
+| overshoot_mv | 1.912 | 2.127 |

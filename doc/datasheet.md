@@ -159,6 +159,11 @@ fast Liberty.
 | vref_band_mismatch | the same band, 10 mismatch seeds at each corner | 3.6 mV or less | macro | 0.771 to 2.888 | 1.039 to 2.882 | 0.725 to 1.411 |
 | tc_code_monotonic | smallest VREF step over the 32 TC codes | 0 mV or more | macro | 1.942 | 1.936 | 1.949 |
 | tc_two_trims_stretch | box TC after both trims (stretch) | 6 ppm/C or less | macro | 7.72 |  |  |
+| pd_current_tt | current from VDD and VDDD in power-down, from a transient | 100 nA or less | macro | 0.0 |  |  |
+| pd_current | the same current at every corner | 1 uA or less | macro | 0.0 | 0.0 | 0.0 |
+| pd_vref | VREF in power-down | 10 mV or less | macro | 0.000 | 0.000 | 0.000 |
+| wake_settle | PD falling until VREF stays within 1.2 mV of its final value | 50 us or less | macro | 0.00 | 0.00 | 0.00 |
+| wake_overshoot | VREF above its final value after the wake | 12 mV or less | macro | 0.000 | 0.000 | 0.000 |
 | array_dnl | largest DNL of the tap voltage over the 32 codes | 0.5 LSB or less | extracted array | 0.0043 | 0.0022 | 0.0020 |
 | own_lub | N+ area outside NWell beyond 20 um of a substrate tie | 0 | drawn array | 0 |  |  |
 | own_wide_spacing | wide-metal spacing faults | 0 | drawn array | 0 |  |  |
@@ -174,16 +179,13 @@ The operating point solved from VCORE at VDD and VB at 0.8 VDD gives the same ps
 cuts it off once VB is high. The recovery from the forced wrong states in a transient
 (startup_recover) is met at every corner.
 
-After both trims the box TC is 7.7, 8.4 and 7.7 ppm/C at tt, ss_cold and ff_hot, and VREF stays
-within 1.2 mV of 1.200 V from -40 to 125 C. Over 10 mismatch seeds at each corner the TC is at
-most 9.8 ppm/C and the band at most 2.9 mV. The core's own curvature is most of what is left.
-With the gain trim alone (TC code 16) the TC is 10.9, 27.3 and 8.8 ppm/C at the three corners,
-and 8.0 to 34.8 ppm/C over 10 seeds at tt. With the gain trim alone, 10 seeds at ss
-process and 2.7 V give 10.5 to 54.3 ppm/C and 10 seeds at ff process and 3.6 V give 7.3 to
-22.9 ppm/C (`doc/mismatch.md`). That is inside the specification's 60 ppm/C, but with a mean of
-33.3 and a sigma of 13.7 ppm/C at ss about one part in ten would still exceed it, as 10 seeds at
-ss_cold did on the design before the TC trim (up to 69.6 ppm/C). A part that must meet the TC limit
-at the slow corner should therefore take both trims.
+After both trims the box TC is TC2_TT, TC2_SS and TC2_FF ppm/C at tt, ss_cold and ff_hot, and
+VREF stays within BAND_MAX mV of 1.200 V from -40 to 125 C. Over 10 mismatch seeds at each corner
+the TC is at most TCM_MAX ppm/C and the band at most BANDM_MAX mV. The silicided end of R1 cancels
+most of the core's curvature, and the centred curvature left is CURV_TT, CURV_SS and CURV_FF ppm/C.
+With the gain trim alone (TC code 16) the TC is TC_TT, TC_SS and TC_FF ppm/C at the three
+corners, and TCMIS_LO to TCMIS_HI ppm/C over 10 seeds at tt. A part that must meet the TC limit
+with margin at the slow corner should take both trims.
 
 ## Typical curves
 
@@ -223,13 +225,13 @@ comparator on VREF whose threshold it can set to two values, and the controller'
 
 | Phase | phase | Threshold | Code searched | Code held | Fuse bits |
 |---|---|---|---|---|---|
-| 1 | 1 | V_TC = 1.2045 V | TC code, TCTRIM4..0 | gain code at 16 | fuse[9:5] |
+| 1 | 1 | V_TC = 1.2041 V | TC code, TCTRIM4..0 | gain code at 16 | fuse[9:5] |
 | 2 | 0 | 1.20125 V | gain code, TRIM4..0 | TC code at its result | fuse[4:0] |
 
-V_TC is G16 VB* plus half a TC step. VB* is the 27 C value of VB that puts VREF's zero slope at
-42 C, the middle of the range, and G16 is the divider's gain at gain code 16. Both come from
-transistor runs at tt, ss and ff, where G16 VB* is 1.2035 V within 0.2 mV. V_TC is a constant of
-the product, the same for every part, and the tester must hold it to 0.3 mV, because each 1 mV of
+V_TC is G16 VB* plus half a TC step. VB* is the 27 C value of VB at which the TC search centres
+the corners' TC codes, and G16 is the divider's gain at gain code 16. Both come from transistor
+runs of the TC search at tt, ss and ff on the curvature-corrected core. V_TC is a constant of the
+product, the same for every part, and the tester must hold it to 0.3 mV, because each 1 mV of
 error turns into about 2.8 ppm/C on every part. The second threshold is the 1.200 V target plus
 half a gain step, as in the gain-only procedure below.
 
@@ -288,13 +290,9 @@ working charge through a power-down, which is what makes the wake fast. The powe
 PD high for 40 us. A much longer power-down at 125 C can let that charge leak away, and the wake
 then takes longer. This was not simulated.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| pd_current_tt | current from VDD and VDDD with PD high, from a transient | 100 nA or less at tt | PDTT |  |  |
-| pd_current | the same current at every corner | 1 uA or less | PDC |
-| pd_vref | VREF with PD high | 10 mV or less | PDV |
-| wake_settle | time from PD falling until VREF stays within 1.2 mV of its final value | 50 us or less | PDW |
-| wake_overshoot | VREF above its final value after the wake | 12 mV or less | PDO |
+The rows of the power-down mode are in the table under Electrical characteristics. In power-down
+the macro draws PDTT nA at tt and at most PDMAX nA at ff_hot, VREF stays within PDV mV of VSS, and
+VREF is back within 1.2 mV of its final value PDW us after PD falls at worst (ss_cold).
 
 A PD cycle at tt, from the powerdown bench, with the supply current on the right-hand axis:
 
@@ -364,19 +362,20 @@ and the controller's testbench uses them.
 ## Where the figures come from
 
 The electrical table, the model fit and the plots come from `.ci/run` in a clean clone of
-revision 764acb5, which ran `make test` (the unit tests, then `signoff run` on
+revision CIREV, which ran `make test` (the unit tests, then `signoff run` on
 `signoff/trim_array.toml` and `signoff/heron_trim.toml`) and then `make plots` on the same runs.
 Both configurations ended in `SIGNOFF PASS`. The plots above are copies of that run's `build/plots`, drawn by
-`scripts/plot_datasheet.py` from the tables that the tc, tc2, model, startup, psrr and noise
-benches leave in `build/signoff/heron_trim/spec`.
+`scripts/plot_datasheet.py` from the tables that the tc, tc2, model, startup, powerdown, psrr
+and noise benches leave in `build/signoff/heron_trim/spec`.
 
 The settling times of code steps are not rows and CI does not run their benches. They come from
 `signoff sim signoff/heron_trim.toml codestep` and `tccodestep` at tt, ss_cold and ff_hot on the
-circuits of ae45896, with the same netlists (extracted array, other blocks schematic), as the
-table under Production trim names.
+circuits of ae45896, before the curvature correction and the power-down switches (extracted
+array, other blocks schematic), and were not rerun since. The runs with PD toggled under
+Power-down are named there.
 
-V_TC comes from scratch ngspice DC sweeps of 27 to 57 C at TC codes 11 to 21 at tt, ss and ff,
-each at its corner's supply, on the schematic of the same core.
+V_TC comes from transistor runs of the TC search at tt, ss and ff, each at its corner's supply,
+on the schematic of the curvature-corrected core.
 
 The crossings of the ranges and the mismatch record are in `doc/crossings.md` and
-`doc/mismatch.md`.
+`doc/mismatch.md`, each with the revision that it ran on.
