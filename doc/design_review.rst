@@ -231,8 +231,8 @@ trim array extracted and every other block as schematic.
        and cancels the T ln(T) bow of VBE at T0. 24 npn13G2 devices of Nx=16, held off on Q1's
        collector, balance the collector leakage of Q2's larger array above 100 C. RT grew from
        58 to 68 units and V_TC went to 1.2041 V with the lower zero-TC VB. After both trims the
-       TC is TC2_TT, TC2_SS and TC2_FF ppm/C at tt, ss_cold and ff_hot, with centred curvature of
-       CURV_TT, CURV_SS and CURV_FF ppm/C (CI of CIREV). The lower VB* let the core loop ring on
+       TC is 1.77, 2.77 and 1.10 ppm/C at tt, ss_cold and ff_hot, with centred curvature of
+       1.31, 1.43 and 1.18 ppm/C (CI of 365432d). The lower VB* let the core loop ring on
        the slow supply ramp at ff_hot, so the buffer now waits for about 1.9 V of VDD
        (``doc/failures.md``).
      - tc2 prints the box TC, the band, the temperature of VREF's maximum and the centred
@@ -247,20 +247,21 @@ trim array extracted and every other block as schematic.
        curvature correction (scratch ngspice sweeps), which gave V_TC 1.2045 V. The corrected
        core lowers it, and the same kind of runs gave 1.2041 V. It is a constant in
        ``heron_measure.py`` and ``trim2.sp``. With the curve flat to about 1.4 ppm/C, the
-       residual after both trims is mostly slope, TC2_MIN to TC2_MAX ppm/C at the three corners.
+       residual after both trims is mostly slope, 1.10 to 2.77 ppm/C at the three corners.
    * - 18. The budgets start from the wrong supply current. The signed-off macro draws 113.82 uA.
      - medium
      - The buffer's class-A output stage went from 40 to 36 uA, which pays for the replica's
        2.4 uA and its mirror. The detector of the level shifter is shared by all ten bits. The
-       macro draws SUPPLY_TT uA at tt (CI of CIREV). In power-down a series switch opens the start-up's
+       macro draws 110.14 uA at tt (CI of 365432d). In power-down a series switch opens the start-up's
        pull-up chain, and the detector's chain is eight devices of 0.3/40 um, which gives
-       PD_TT, PD_SS and PD_FF nA at tt, ss_cold and ff_hot (CI of CIREV). The longer chain lagged a 10 us
+       39.5, 20.7 and 273.8 nA at tt, ss_cold and ff_hot (CI of 365432d). The longer chain lagged a 10 us
        ramp and left the code latches unforced at 125 C, which raised the fast-ramp overshoot at
        ff_hot, so 0.2 pF from the detector's sense node to VDD lifts it with the supply. The
        error amplifier's nulling resistor is switched off in power-down so that XCC keeps its
-       charge, which brings the wake to WAKE_TT, WAKE_SS and WAKE_FF us (CI of CIREV). The replica mirror's
-       gate got no pull-up, because one lost the operating point from the high wrong state
-       (``doc/failures.md``).
+       charge, which brings the wake to 8.31, 14.22 and 4.64 us (CI of 365432d). The replica mirror's
+       gate got no pull-up, because one lost the operating point from the high wrong state. The
+       transmission gate now at the nulling resistor loses that point again at tt (CI of
+       365432d), and psrr_wrong_state and psrr_nodeset are pending (``doc/failures.md``).
      - Row supply_two_trims (113.82 uA or less at tt), and the powerdown bench's rows
        pd_current_tt, pd_current, pd_vref, wake_settle and wake_overshoot at every corner, with
        the planted fault pd_pullup_clamped (the pull-up's series switch held on), caught by
@@ -269,9 +270,9 @@ trim array extracted and every other block as schematic.
        corner: 10 held-out seeds at ss_cold reached 69.6 ppm/C.
      - high
      - The TC trim removes the process and mismatch slope at 27 C. After both trims the TC
-       over 10 seeds is TCM_TT ppm/C at tt, TCM_SS at ss_cold and TCM_FF at ff_hot, and the band
-       at most BANDM_MAX mV (CI of CIREV). With the gain trim alone the 10 seeds at tt give
-       TCMIS_LO to TCMIS_HI ppm/C (CI of CIREV).
+       over 10 seeds is 1.00 to 3.15 ppm/C at tt, 1.00 to 3.60 at ss_cold and 0.42 to 7.14 at ff_hot, and the band
+       at most 1.553 mV (CI of 365432d). With the gain trim alone the 10 seeds at tt give
+       4.09 to 28.62 ppm/C (CI of 365432d).
      - tc_two_trims_mismatch over 10 seeds at tt, ss_cold and ff_hot, and ``make mismatch``,
        which also records the five-step TC over 10 seeds at ss and ff.
 

@@ -115,55 +115,55 @@ fast Liberty.
 
 | Row | Figure | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function_tt | VREF after the controller's search, whole macro | 1.197 to 1.203 V | macro | 1.20009 |  |  |
-| function_corners | VREF after the search at each corner | 1.197 to 1.203 V | macro | 1.20009 | 1.20078 | 1.19904 |
+| function_tt | VREF after the controller's search, whole macro | 1.197 to 1.203 V | macro | 1.20081 |  |  |
+| function_corners | VREF after the search at each corner | 1.197 to 1.203 V | macro | 1.20081 | 1.19909 | 1.20064 |
 | trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | macro | 1.20009 | 1.19926 | 1.20079 |
-| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | macro | 1.19905 to 1.20053 |  |  |
-| trim_step | mean trim step | 2.0 to 3.0 mV | macro | 2.509 |  |  |
-| trim_span | span margin around 1.200 V | 0 mV or more | macro | 33.80 | 30.70 | 37.73 |
+| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | macro | 1.19908 to 1.20105 |  |  |
+| trim_step | mean trim step | 2.0 to 3.0 mV | macro | 2.505 |  |  |
+| trim_span | span margin around 1.200 V | 0 mV or more | macro | 35.52 | 29.93 | 34.22 |
 | dnl | largest DNL | 0.5 LSB or less | macro | 0.0643 | 0.0644 | 0.0643 |
-| monotonic | smallest step | 0 mV or more | macro | 2.357 | 2.363 | 2.345 |
-| tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | macro | 10.86 | 27.33 | 8.84 |
-| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 7.97 to 34.78 |  |  |
-| psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | macro | 70.31 | 63.86 | 83.15 |
-| settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | macro | 14.61 | 21.62 | 12.07 |
-| overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | macro | 0.0034 | 0.0025 | 2.191 |
-| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 3.353 | 1.227 | 0.823 |
-| startup_off | start-up injection once settled | 100 nA or less | macro | 2.8e-23 | 4.1e-32 | 1.1e-15 |
-| startup_recover | recovery from forced wrong states, worst | 50 us or less | macro | 8.27 | 14.77 | 4.52 |
-| vce_max | highest npn13G2 VCE during the ramp | 1.4 V or less | macro | 0.768 | 0.826 | 0.699 |
+| monotonic | smallest step | 0 mV or more | macro | 2.353 | 2.364 | 2.338 |
+| tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | macro | 1.77 | 26.48 | 17.18 |
+| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 4.09 to 28.62 |  |  |
+| psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | macro | 71.68 | 64.57 | 89.75 |
+| settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | macro | 15.06 | 22.59 | 12.15 |
+| overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | macro | 0.0000 | 0.0000 | 0.000 |
+| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 3.287 | 2.025 | 3.015 |
+| startup_off | start-up injection once settled | 100 nA or less | macro | 6.2e-23 | 1.0e-31 | 2.0e-15 |
+| startup_recover | recovery from forced wrong states, worst | 50 us or less | macro | 8.67 | 15.66 | 4.68 |
+| vce_max | highest npn13G2 VCE during the ramp | 1.4 V or less | macro | 0.763 | 0.823 | 0.686 |
 | startup_slow | settling after the end of a 1 ms ramp | 50 us or less | macro | 0.00 | 0.00 | 0.00 |
-| buffer_pm | buffer phase margin, 100 pF | 55 deg or more | macro | 81.30 | 81.80 | 80.56 |
-| core_pm | core loop phase margin | 55 deg or more | macro | 86.11 | 94.60 | 68.42 |
-| supply_current | supply current, VDD and VDDD | 120 uA or less | macro | 113.61 |  |  |
-| model_agreement | largest model error over the 32 codes | 1 mV or less | model against macro | 0.0008 |  |  |
+| buffer_pm | buffer phase margin, 100 pF | 55 deg or more | macro | 81.16 | 81.69 | 80.39 |
+| core_pm | core loop phase margin | 55 deg or more | macro | 91.39 | 95.90 | 76.47 |
+| supply_current | supply current, VDD and VDDD | 120 uA or less | macro | 110.14 |  |  |
+| model_agreement | largest model error over the 32 codes | 1 mV or less | model against macro | 0.0007 |  |  |
 | controller_bench | failed checks of the controller testbench | 0 | RTL on the model | 0 |  |  |
 | controller_cases | final codes searched and checked | 32 or more | RTL on the model | 64 |  |  |
 | controller_reset | outputs unknown after reset | 0 | RTL in Icarus | 0 |  |  |
 | flow_routed | violations after detailed routing | 0 | routed controller | 0 |  |  |
 | flow_slack_slow | worst slack, slow corner, 5% derate | 0 ns or more | routed controller | 0.267 |  |  |
 | flow_slack_fast | worst slack, fast corner, 5% derate | 0 ns or more | routed controller | 0.113 |  |  |
-| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | macro | 0 |  |  |
-| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | macro | 0.00 |  |  |
-| tc_stretch | box TC (stretch) | 30 ppm/C or less | macro | 10.86 | 27.33 | 8.84 |
-| noise_stretch | output noise, 10 Hz to 100 kHz (stretch) | 40 uVrms or less | macro | 34.51 |  |  |
+| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | macro | no value |  |  |
+| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | macro | no value |  |  |
+| tc_stretch | box TC (stretch) | 30 ppm/C or less | macro | 1.77 | 26.48 | 17.18 |
+| noise_stretch | output noise, 10 Hz to 100 kHz (stretch) | 40 uVrms or less | macro | 34.65 |  |  |
 | controller_two_trims | final gain and TC codes searched and checked | 64 or more | RTL on the model | 64 |  |  |
 | function_two_trims | VREF after the TC search and the gain search, whole macro | 1.197 to 1.203 V | macro | 1.20054 |  |  |
-| model_tc_agreement | largest model error over the 32 TC codes at gain code 16 | 1 mV or less | model against macro | 0.0040 |  |  |
+| model_tc_agreement | largest model error over the 32 TC codes at gain code 16 | 1 mV or less | model against macro | 0.0009 |  |  |
 | ea_offset | error amplifier input offset, 10 mismatch seeds at tt | -2.1 to 2.1 mV | amplifier | -1.123 to 1.053 |  |  |
-| cascode_bias_margin | XMPCAS VDS - VDSAT at TC code 31 | 0.1 V or more | macro | 0.903 | 0.365 | 1.033 |
-| supply_two_trims | supply current with both trims | 113.82 uA or less | macro | 113.61 |  |  |
-| tc_two_trims | box TC after both trims | 15 ppm/C or less | macro | 7.72 | 8.38 | 7.69 |
-| tc_two_trims_mismatch | the same TC, 10 mismatch seeds at each corner | 15 ppm/C or less | macro | 6.82 to 9.76 | 7.44 to 9.23 | 6.79 to 9.49 |
-| vref_band | largest VREF - 1.200 V, -40 to 125 C, after both trims | 3.6 mV or less | macro | 0.949 | 1.184 | 1.121 |
-| vref_band_mismatch | the same band, 10 mismatch seeds at each corner | 3.6 mV or less | macro | 0.771 to 2.888 | 1.039 to 2.882 | 0.725 to 1.411 |
-| tc_code_monotonic | smallest VREF step over the 32 TC codes | 0 mV or more | macro | 1.942 | 1.936 | 1.949 |
-| tc_two_trims_stretch | box TC after both trims (stretch) | 6 ppm/C or less | macro | 7.72 |  |  |
-| pd_current_tt | current from VDD and VDDD in power-down, from a transient | 100 nA or less | macro | 0.0 |  |  |
-| pd_current | the same current at every corner | 1 uA or less | macro | 0.0 | 0.0 | 0.0 |
-| pd_vref | VREF in power-down | 10 mV or less | macro | 0.000 | 0.000 | 0.000 |
-| wake_settle | PD falling until VREF stays within 1.2 mV of its final value | 50 us or less | macro | 0.00 | 0.00 | 0.00 |
-| wake_overshoot | VREF above its final value after the wake | 12 mV or less | macro | 0.000 | 0.000 | 0.000 |
+| cascode_bias_margin | XMPCAS VDS - VDSAT at TC code 31 | 0.1 V or more | macro | 0.941 | 0.398 | 1.076 |
+| supply_two_trims | supply current with both trims | 113.82 uA or less | macro | 110.14 |  |  |
+| tc_two_trims | box TC after both trims | 15 ppm/C or less | macro | 1.77 | 2.77 | 1.10 |
+| tc_two_trims_mismatch | the same TC, 10 mismatch seeds at each corner | 15 ppm/C or less | macro | 1.00 to 3.15 | 1.00 to 3.60 | 0.42 to 7.14 |
+| vref_band | largest VREF - 1.200 V, -40 to 125 C, after both trims | 3.6 mV or less | macro | 1.043 | 1.101 | 1.348 |
+| vref_band_mismatch | the same band, 10 mismatch seeds at each corner | 3.6 mV or less | macro | 0.178 to 1.304 | 0.288 to 1.553 | 0.427 to 1.366 |
+| tc_code_monotonic | smallest VREF step over the 32 TC codes | 0 mV or more | macro | 1.885 | 1.882 | 1.887 |
+| tc_two_trims_stretch | box TC after both trims (stretch) | 6 ppm/C or less | macro | 1.77 |  |  |
+| pd_current_tt | current from VDD and VDDD in power-down, from a transient | 100 nA or less | macro | 39.5 |  |  |
+| pd_current | the same current at every corner | 1 uA or less | macro | 39.5 | 20.7 | 273.8 |
+| pd_vref | VREF in power-down | 10 mV or less | macro | 0.024 | 0.021 | 0.045 |
+| wake_settle | PD falling until VREF stays within 1.2 mV of its final value | 50 us or less | macro | 8.31 | 14.22 | 4.64 |
+| wake_overshoot | VREF above its final value after the wake | 12 mV or less | macro | 0.000 | 0.000 | 0.012 |
 | array_dnl | largest DNL of the tap voltage over the 32 codes | 0.5 LSB or less | extracted array | 0.0043 | 0.0022 | 0.0020 |
 | own_lub | N+ area outside NWell beyond 20 um of a substrate tie | 0 | drawn array | 0 |  |  |
 | own_wide_spacing | wide-metal spacing faults | 0 | drawn array | 0 |  |  |
@@ -179,12 +179,12 @@ The operating point solved from VCORE at VDD and VB at 0.8 VDD gives the same ps
 cuts it off once VB is high. The recovery from the forced wrong states in a transient
 (startup_recover) is met at every corner.
 
-After both trims the box TC is TC2_TT, TC2_SS and TC2_FF ppm/C at tt, ss_cold and ff_hot, and
-VREF stays within BAND_MAX mV of 1.200 V from -40 to 125 C. Over 10 mismatch seeds at each corner
-the TC is at most TCM_MAX ppm/C and the band at most BANDM_MAX mV. The silicided end of R1 cancels
-most of the core's curvature, and the centred curvature left is CURV_TT, CURV_SS and CURV_FF ppm/C.
-With the gain trim alone (TC code 16) the TC is TC_TT, TC_SS and TC_FF ppm/C at the three
-corners, and TCMIS_LO to TCMIS_HI ppm/C over 10 seeds at tt. A part that must meet the TC limit
+After both trims the box TC is 1.77, 2.77 and 1.10 ppm/C at tt, ss_cold and ff_hot, and
+VREF stays within 1.35 mV of 1.200 V from -40 to 125 C. Over 10 mismatch seeds at each corner
+the TC is at most 7.14 ppm/C and the band at most 1.553 mV. The silicided end of R1 cancels
+most of the core's curvature, and the centred curvature left is 1.31, 1.43 and 1.18 ppm/C.
+With the gain trim alone (TC code 16) the TC is 1.8, 26.5 and 17.2 ppm/C at the three
+corners, and 4.09 to 28.62 ppm/C over 10 seeds at tt. A part that must meet the TC limit
 with margin at the slow corner should take both trims.
 
 ## Typical curves
@@ -291,8 +291,8 @@ PD high for 40 us. A much longer power-down at 125 C can let that charge leak aw
 then takes longer. This was not simulated.
 
 The rows of the power-down mode are in the table under Electrical characteristics. In power-down
-the macro draws PDTT nA at tt and at most PDMAX nA at ff_hot, VREF stays within PDV mV of VSS, and
-VREF is back within 1.2 mV of its final value PDW us after PD falls at worst (ss_cold).
+the macro draws 39.5 nA at tt and at most 274 nA at ff_hot, VREF stays within 0.04 mV of VSS, and
+VREF is back within 1.2 mV of its final value 14.2 us after PD falls at worst (ss_cold).
 
 A PD cycle at tt, from the powerdown bench, with the supply current on the right-hand axis:
 
@@ -336,35 +336,38 @@ in for process and mismatch in the controller's testbench.
 
 | Parameter | Fit at tt | Unit |
 |---|---|---|
-| VG0 | 1.0533 | V |
+| VG0 | 1.0530 | V |
 | VBE0 | 0.65299 | V |
-| ETA | 1.4176 | |
-| VPTAT0 | 0.39384 | V |
-| KPTAT | | 1/K |
+| ETA | 1.4295 | |
+| VPTAT0 | 0.37073 | V |
+| KPTAT | 1.814e-4 | 1/K |
 | TNF | 1.5e-4 (kit) | 1/K |
-| RTOT | 552.37 | string units |
-| RB | 464.83 | string units |
-| TCR0 | 459.95 | tap units |
+| RTOT | 564.03 | string units |
+| RB | 464.85 | string units |
+| TCR0 | 458.14 | tap units |
 | NRATIO | 8 (drawn) | |
-| KVDD | -1.42e-5 | 1/V |
+| KVDD | -1.65e-5 | 1/V |
 | VDD0 | 3.3 | V |
 
-At tt the model meets the transistors within 0.0006 mV over the 32 codes (row model_agreement),
-0.004 mV over the 32 TC codes at gain code 16 (row model_tc_agreement), 0.49 mV over -40 to 125 C
-at code 16, and 0.001 mV over VDD from 2.7 to 3.6 V. A straight line through the same 32 codes
-misses them by 0.82 mV, so the 1/x law is needed to stay inside the 1 mV agreement limit. RB and
-RTOT now lie within 0.3% of the drawn 465 and 554 units, since the replica returns the bases'
-current to VB. The fitted TCR0 is 3% below the drawn 473, and the tap heads and the switch
-resistance in the unselected branches were not checked as causes. The module's defaults are a fit
-at tt made on the circuit before the last change to the error amplifier, within 0.1% of the table,
-and the controller's testbench uses them.
+At tt the model meets the transistors within 0.0007 mV over the 32 codes (row model_agreement),
+0.0009 mV over the 32 TC codes at gain code 16 (row model_tc_agreement), 0.027 mV over -40 to
+125 C at code 16, and 0.001 mV over VDD from 2.7 to 3.6 V. Without KPTAT the temperature error
+was about 1.9 mV on the corrected core. A straight line through the same 32 codes misses them by
+0.82 mV, so the 1/x law is needed to stay inside the 1 mV agreement limit. RB and RTOT lie within
+0.3% of the drawn 465 and 564 units, since the replica returns the bases' current to VB. The
+fitted TCR0 is 3% below the drawn 473, and the tap heads and the switch resistance in the
+unselected branches were not checked as causes. The module's defaults are the fit at tt made on
+the corrected core before the power-down switches, within 0.01% of the table, and the
+controller's testbench uses them.
 
 ## Where the figures come from
 
 The electrical table, the model fit and the plots come from `.ci/run` in a clean clone of
-revision CIREV, which ran `make test` (the unit tests, then `signoff run` on
+revision 365432d, which ran `make test` (the unit tests, then `signoff run` on
 `signoff/trim_array.toml` and `signoff/heron_trim.toml`) and then `make plots` on the same runs.
-Both configurations ended in `SIGNOFF PASS`. The plots above are copies of that run's `build/plots`, drawn by
+trim_array ended in `SIGNOFF PASS` and heron_trim in `SIGNOFF FAIL`, because the wrong-state
+bench at tt gave no value for psrr_wrong_state and psrr_nodeset, whose entries in the table are
+given as no value. The plots above are copies of that run's `build/plots`, drawn by
 `scripts/plot_datasheet.py` from the tables that the tc, tc2, model, startup, powerdown, psrr
 and noise benches leave in `build/signoff/heron_trim/spec`.
 

@@ -391,3 +391,11 @@ X sits about 0.9 V below VDD, so on the ramp below about 2 V the PMOS has too li
 and the nulling resistor opens while the core loop already runs. An NMOS with its gate on PDHB
 beside it makes a transmission gate, and the scratch run of that deck then took 148 s with an
 overshoot of 2.02 mV (1.91 mV without any switch).
+
+## High wrong state lost again with the transmission gate
+With the NMOS added beside the PMOS switch at the nulling resistor, the wrong-state bench at tt
+lost the operating point from the high nodeset again (CI of 365432d), where the PMOS switch alone
+had held it at tt, ss_cold and ff_hot (`signoff sim` of wrong_state on 5678047). Scratch ngspice
+runs of the failing deck with the NMOS at 0.5 and 4 um wide, at 1 um long, and with the PMOS at
+4 um wide all failed the same way, on a Q1 unit with 'timestep too small'. The cause was not
+found, and psrr_wrong_state and psrr_nodeset stand on the pending list.
