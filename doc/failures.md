@@ -398,4 +398,14 @@ lost the operating point from the high nodeset again (CI of 365432d), where the 
 had held it at tt, ss_cold and ff_hot (`signoff sim` of wrong_state on 5678047). Scratch ngspice
 runs of the failing deck with the NMOS at 0.5 and 4 um wide, at 1 um long, and with the PMOS at
 4 um wide all failed the same way, on a Q1 unit with 'timestep too small'. The cause was not
-found, and psrr_wrong_state and psrr_nodeset stand on the pending list.
+found, and psrr_wrong_state and psrr_nodeset stood on the pending list.
+
+Fix: the switch is a PMOS alone again, with its bulk on VDD, made 8 um wide instead of 2 um so that
+it still conducts with X near 1 V on the slow ramp. Scratch ngspice runs of the failing deck at tt
+(VB nodeset at 2.64 V) split the cases cleanly: the PMOS alone with its bulk on VDD held the point
+at 1, 2, 4 and 8 um, and so did the transmission gate without the pull-up on PB; every variant with
+an NMOS beside it, on either side of XRZ or on the OUT side of XCC, and the PMOS with its bulk on
+its source, lost it, while the VCORE nodeset alone held it in all of them. Why the NMOS or a
+bulk off VDD spoils the solve was not found. With the 8 um PMOS, `signoff sim` gave wrong_state
+at tt, ss_cold and ff_hot with no shift and no forced figure, slowramp at ss_cold in 130 s with
+2.12 mV of overshoot, and powerdown at ss_cold with 20.7 nA and a wake of 14.2 us.
