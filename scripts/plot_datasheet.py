@@ -125,28 +125,28 @@ def plot_codes(runs, out):
     return save(figure, out, "vref_code")
 
 
-def plot_startup(runs, out):
-    times, (vref, vdd) = read_curves(runs / "startup" / "tt" / "startup.txt", 2)
+def time_axes(times, curves):
+    """Axes of voltage against time in us, with each (label, values) curve drawn in order."""
     figure, axes = new_axes()
     micro = [1e6 * time for time in times]
-    axes.plot(micro, vdd, label="VDD")
-    axes.plot(micro, vref, label="VREF")
+    for label, values in curves:
+        axes.plot(micro, values, label=label)
     axes.set_xlabel("Time (µs)")
     axes.set_ylabel("Voltage (V)")
     axes.set_xlim(micro[0], micro[-1])
+    return figure, axes, micro
+
+
+def plot_startup(runs, out):
+    times, (vref, vdd) = read_curves(runs / "startup" / "tt" / "startup.txt", 2)
+    figure, axes, _ = time_axes(times, [("VDD", vdd), ("VREF", vref)])
     axes.legend()
     return save(figure, out, "startup")
 
 
 def plot_powerdown(runs, out):
     times, (vref, pd, idd) = read_curves(runs / "powerdown" / "tt" / "powerdown.txt", 3)
-    figure, axes = new_axes()
-    micro = [1e6 * time for time in times]
-    axes.plot(micro, pd, label="PD")
-    axes.plot(micro, vref, label="VREF")
-    axes.set_xlabel("Time (µs)")
-    axes.set_ylabel("Voltage (V)")
-    axes.set_xlim(micro[0], micro[-1])
+    figure, axes, micro = time_axes(times, [("PD", pd), ("VREF", vref)])
 
     # Supply current on its own log axis, from about 100 uA down to tens of nA
     # Internal nodes can return charge to VDD at the PD edges, so a reading below 1 nA is drawn at 1 nA.

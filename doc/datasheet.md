@@ -287,7 +287,7 @@ chain sets most of the power-down current. While VDDD is absent PD reads low.
 When PD falls, the macro starts again from the zero state as it does on a supply ramp, with the
 codes that the pins hold at that moment. The error amplifier's compensation capacitor keeps its
 working charge through a power-down, which is what makes the wake fast. The powerdown bench holds
-PD high for 40 us. A much longer power-down at 125 C can let that charge leak away, and the wake
+PD high for 30 us. A much longer power-down at 125 C can let that charge leak away, and the wake
 then takes longer. This was not simulated.
 
 The rows of the power-down mode are in the table under Electrical characteristics. In power-down

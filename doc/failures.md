@@ -366,14 +366,15 @@ power-down. XCC then keeps the charge it had in operation while OUT is held at V
 X returns to about its working value, XMPO conducts at once and VCORE comes up with the kick. A
 scratch ngspice run of the power-down deck at ss_cold gave a wake of 12.4 us and 19.9 nA in
 power-down. The charge on XCC leaks through the switch's junction towards VDD, so a long
-power-down at high temperature can lose it. The bench holds PD for 40 us and does not cover that.
+power-down at high temperature can lose it. The bench holds PD for 30 us (40 us until d9b39b4) and
+does not cover that.
 
 ## Transient stops after a short power-down
 In scratch ngspice runs of the power-down deck at tt, a power-down of 5 us stopped the transient
 with 'timestep too small' in a Q1 unit within 10 ns of PD falling. It did so with X of the error
 amplifier held at VDD and Y either pulled up or left free, with a 200 ns edge on PD and with the
 default truncation error. With 10 or 40 us of power-down the same decks ran. The cause was not found, and the bench holds PD for
-40 us.
+30 us (40 us until d9b39b4).
 
 ## High wrong state lost with the power-down switches
 With the power-down switches merged into the corrected core, the wrong-state bench at tt lost the
