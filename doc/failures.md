@@ -240,6 +240,29 @@ bench runs its seven decks side by side. Steps of up to 100 ns in place of 20 ns
 bench were tried and dropped, because they moved the overshoot at ff_hot by 5%. CI of 764acb5 took 23 minutes,
 with 19 minutes in the spec rows and 4 in the faults.
 
+## CI at 48 minutes with the curvature correction and power-down
+The clean-clone CI of 365432d took 48 minutes (2,878 s), 551 s of it in the faults. In a partial
+CI run of 4d90f1b the runs started in the order of the rows, so the three powerdown runs, at about
+5 minutes each, ran last with most cores idle, and the power-down fault reran one of them. Each
+run of tc2 took about the same time as on 764acb5 (tc2 at tt, both revisions side by side on a
+loaded machine: 277 s against about 300 s), so the circuit's growth was not the main cause.
+- The power-down and TC-code rows now stand ahead of tc2's 33 runs, the powerdown bench holds PD
+  for 30 us and ends 50 us after the wake with steps of up to 200 ns (its figures moved by under
+  0.06 us and 10 uV, at about 60% of the time), and the TC-tap fault reruns tcsteps at tt alone
+  through a row of its own (tc_code_monotonic_tt), where it reran all three corners.
+- The gain-code table is one DC sweep from code 0 to 31, checked at code 16: the same table to
+  6 nV, dac at tt in 38 s against 87 s (`signoff sim` side by side).
+- One temperature sweep from -40 to 125 C in place of two halves from 27 C was tried and dropped:
+  the fresh solution at -40 C and two of its steps fell back to gmin stepping, 4,273 iterations
+  against 3,304 for the two halves (scratch runs of tc2's sweep deck at tt).
+- Scratch runs of a fresh operating point at tt (1,717 iterations, 17.2 of its 23.6 s in loading
+  the devices): a nodeset of every block-level net at the solution, 263 nets, solved it in 91
+  iterations, but one that left out any block's nets (level shifter, TC trees or core) took 1,250
+  to 2,650; the same tt nodeset at ss_cold, at ff_hot or at other codes gave no gain. With the
+  trim array as a schematic in place of the extracted one an iteration took 7 ms against 11 to
+  13 ms. A DC step of the TC code solved at once with ideal level-shifter outputs and with the TC
+  trees removed, and fell back with both in, as the section on slow DC solutions found.
+
 ## Core-loop margin lost to the larger input pair
 With the 80u/5u pair and the 8u/8u mirror the core loop's margin fell from 82.7 to 67.5 degrees at
 ff_hot, and to 63.1 degrees on the tapped loads (core_loop runs, schematic). The gate load behind
