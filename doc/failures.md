@@ -245,7 +245,7 @@ The clean-clone CI of 365432d took 48 minutes (2,878 s), 551 s of it in the faul
 CI run of 4d90f1b the runs started in the order of the rows, so the three powerdown runs, at about
 5 minutes each, ran last with most cores idle, and the power-down fault reran one of them. Each
 run of tc2 took about the same time as on 764acb5 (tc2 at tt, both revisions side by side on a
-loaded machine: 277 s against about 300 s), so the circuit's growth was not the main cause.
+loaded machine: 267 s on 764acb5 against 307 s), so the circuit's growth was not the main cause.
 - The power-down and TC-code rows now stand ahead of tc2's 33 runs, the powerdown bench holds PD
   for 30 us and ends 50 us after the wake with steps of up to 200 ns (its figures moved by under
   0.06 us and 10 uV, at about 60% of the time), and the TC-tap fault reruns tcsteps at tt alone
