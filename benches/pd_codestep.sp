@@ -3,7 +3,7 @@ Power-down pulses around trim code steps
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* Looser truncation error for the wakes, as in the power-down bench
+* Tighter charge and truncation-error tolerances for the wakes, as in the power-down bench
 .option chgtol=1e-16
 .options trtol=1
 

@@ -3,8 +3,8 @@ Power-down and wake at code 16
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* Looser truncation error, because the wake from the zero state otherwise stops the transient
-* with a collapsed time step
+* Tighter charge and truncation-error tolerances, because the wake from the zero state otherwise
+* stops the transient with a collapsed time step
 .option chgtol=1e-16
 .options trtol=1
 
