@@ -3,9 +3,11 @@ Power-down pulses around trim code steps
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* Tighter charge and truncation-error tolerances for the wakes, as in the power-down bench
+* Tighter charge and truncation-error tolerances for the wakes: with the defaults the transient
+* stopped at the first wake, and with trtol=1, as in the power-down bench, at the step from code 0
+* to 31 (scratch runs of this deck at tt on d9b39b4); trtol=3 ran to the end
 .option chgtol=1e-16
-.options trtol=1
+.options trtol=3
 
 .include $ROOT/benches/include/opcheck.inc
 

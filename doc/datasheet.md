@@ -258,14 +258,14 @@ The controller samples cmp at the last clock of each compare through its two-flo
 so VREF must have settled and the comparator must have decided within WAIT - 2 clocks. The table
 gives the time from a code step until VREF stays within 0.25 mV of its final value, with 100 pF on
 VREF (codestep and tccodestep benches, macro). A TC step settles faster than a gain step at every
-corner. At WAIT = 20 the clock period must be at least (6.7 us + the comparator's delay) / 18,
-which allows up to about 2.6 MHz, and at 1 MHz both searches take about 206 us.
+corner. At WAIT = 20 the clock period must be at least (7.0 us + the comparator's delay) / 18,
+which allows up to about 2.5 MHz, and at 1 MHz both searches take about 206 us.
 
 | Corner | Gain 16 to 0 | Gain 0 to 31 | Gain 31 to 0 | TC 16 to 0 | TC 0 to 31 | TC 31 to 0 |
 |---|---|---|---|---|---|---|
-| tt | 3.55 us | 4.04 us | 4.00 us | 3.06 us | 3.03 us | 3.46 us |
-| ss_cold | 5.74 us | 6.63 us | 6.52 us | 5.02 us | 5.06 us | 5.68 us |
-| ff_hot | 2.06 us | 2.31 us | 2.31 us | 1.54 us | 1.49 us | 1.81 us |
+| tt | 3.72 us | 4.24 us | 4.20 us | 3.20 us | 3.18 us | 3.62 us |
+| ss_cold | 6.06 us | 7.03 us | 6.91 us | 5.27 us | 5.33 us | 5.99 us |
+| ff_hot | 2.14 us | 2.38 us | 2.40 us | 1.57 us | 1.51 us | 1.83 us |
 
 The gain search alone, with the TC code left at 16, is the five-step procedure of the first
 release and keeps its figures (rows function_tt to tc_mismatch above). Use it for parts that need
@@ -299,16 +299,17 @@ A PD cycle at tt, from the powerdown bench, with the supply current on the right
 ![PD cycle](plots/powerdown.png)
 
 Hold PD low during a trim search. PD raised for 10 us while bit 3 of a gain search was on trial at
-tt (`benches/pd_search.sp`, run once outside CI) took VREF to about 0 V within 1 us, and VREF was
-back at 1.18 V about 7 us after PD fell. The trim pins kept code 8 throughout. That compare came
-about 7 us after the wake and was far from the threshold, so the search still ended at code 14
-with 1.2001 V. A wake just before a close compare would give a wrong bit, because VREF is still
-rising. A code that changes while PD is high takes effect at the wake. Code 16 stepped to 0 in
-power-down settled after the wake in 6.9 us at 1.1662 V with 0.94 mV of overshoot, and a step to
-31 followed 1 us later by a power-down settled 7.5 us after the wake at 1.244 V with 0.97 mV
-(`benches/pd_codestep.sp` at tt). Both runs were made on the power-down circuit before the
-curvature correction was merged and before the transmission gate at the nulling resistor, with
-the trim array extracted and the other blocks as schematics.
+tt (`benches/pd_search.sp`, run once outside CI) took VREF below 10 mV within 1 us, and VREF was
+back above 1.18 V 7.2 us after PD fell. The trim pins kept code 8 throughout. The compare of bit 3
+came about 8 us after the wake, with VREF at 1.182 V against the threshold of 1.20125 V, so the bit
+was decided as it would have been without the power-down, and the search ended at code 15 with
+1.2008 V, the code and VREF of function_tt. A wake just before a close compare would give a wrong
+bit, because VREF is still rising. A code that changes while PD is high takes effect at the wake.
+Code 16 stepped to 0 in power-down settled 7.9 us after the wake at 1.1645 V, and a step from 0
+to 31 followed 1 us later by a power-down settled 8.7 us after the wake at 1.2421 V, neither with
+any overshoot (`benches/pd_codestep.sp` at tt). Both runs used `signoff sim` at tt on revision
+2bdfd94 (pd_codestep with the truncation-error setting of the current deck, in a scratch run of
+that revision's deck), with the trim array extracted and the other blocks as schematics.
 
 ## Real-number model
 
@@ -372,10 +373,9 @@ given as no value. The plots above are copies of that run's `build/plots`, drawn
 and noise benches leave in `build/signoff/heron_trim/spec`.
 
 The settling times of code steps are not rows and CI does not run their benches. They come from
-`signoff sim signoff/heron_trim.toml codestep` and `tccodestep` at tt, ss_cold and ff_hot on the
-circuits of ae45896, before the curvature correction and the power-down switches (extracted
-array, other blocks schematic), and were not rerun since. The runs with PD toggled under
-Power-down are named there.
+`signoff sim signoff/heron_trim.toml codestep` and `tccodestep` at tt, ss_cold and ff_hot on
+revision 2bdfd94, whose circuit is that of d9b39b4 (extracted array, other blocks schematic). The
+runs with PD toggled under Power-down are named there.
 
 V_TC comes from transistor runs of the TC search at tt, ss and ff, each at its corner's supply,
 on the schematic of the curvature-corrected core.
