@@ -260,9 +260,10 @@ trim array extracted and every other block as schematic.
        error amplifier's nulling resistor is switched off in power-down so that XCC keeps its
        charge, which brings the wake to 8.31, 14.22 and 4.64 us (CI of 365432d). The replica mirror's
        gate got no pull-up, because one lost the operating point from the high wrong state. The
-       nulling resistor's switch is a PMOS alone, 8 um wide: a transmission gate there lost
-       that point again at tt (CI of 365432d), and a 2 um PMOS alone let the slow ramp at
-       ss_cold crawl for over 20 minutes (``doc/failures.md``).
+       nulling resistor's switch is a transmission gate, and PB has no pull-up either: with
+       one, the transmission gate lost that point again at tt (CI of 365432d), a 2 um PMOS
+       alone let the slow ramp at ss_cold crawl for over 20 minutes, and an 8 um PMOS alone
+       stopped the trim transients (CI of 31ba769, ``doc/failures.md``).
      - Row supply_two_trims (113.82 uA or less at tt), and the powerdown bench's rows
        pd_current_tt, pd_current, pd_vref, wake_settle and wake_overshoot at every corner, with
        the planted fault pd_pullup_clamped (the pull-up's series switch held on), caught by

@@ -192,10 +192,11 @@ XRCB2 RCBA RCBB VSS rhigh w=1u l=60u b=0
 XRCB3 RCBB VSS VSS rhigh w=1u l=24u b=0 $ 0.4 of a unit
 
 * Power-down
-* The replica's mirror needs no switch of its own, because QX and QR stop with the cascodes. A
-* pull-up on RB also lost the operating point from the high wrong state, and each pA that it
-* leaked into RB took 19 pA from MPM's copy of the base current.
-XMPPB PB PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ every bias mirror off
+* With VCAS at VSS the cascodes stop every leg, Q3's too, so the PB diode carries no current and
+* its copies to the error amplifier, the buffer, the cascode bias and the start-up's sense carry
+* only its leakage. Neither PB nor RB has a pull-up: each one lost the operating point from the
+* high wrong state (doc/failures.md), and each pA that a pull-up leaked into RB took 19 pA from
+* MPM's copy of the base current. The replica's mirror stops with QX and QR.
 XMNVC VCAS PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cascodes off, so no leg conducts
 
 .ends brokaw_core

@@ -44,13 +44,14 @@ XRY Y YR VSS rhigh w=1u l=167u b=0 $ 240 kOhm, 0.6 us with the capacitor
 XCY YR VSS cap_cmim w=40.8u l=40.8u $ about 2.5 pF, half of XCC
 
 * Power-down
-* The PMOS switch in series with XRZ opens in power-down, so XCC keeps its working charge
+* The transmission gate in series with XRZ opens in power-down, so XCC keeps its working charge
 * while OUT is held at VSS. At the wake X takes about the value it ran at, XMPO conducts at once,
 * and OUT comes up with the kick (doc/failures.md). X itself is held at VDD, so that XMPO cannot
 * fight the pull-down.
 XMNPB IB PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bias diode off
 XMPPY Y PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror off
 XMPPX X PDHB VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ output device off
-XMPPC XZ PDH ZS VDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ PMOS alone with its bulk on VDD; 8 um wide, so it still conducts with X near 1 V on a slow supply ramp
+XMPPC XZ PDH ZS VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 2 kOhm on top of the 64 kOhm of XRZ
+XMNPC XZ PDHB ZS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ conducts where X is too low for the PMOS alone, on a supply ramp below 2 V
 XMNPO OUT PDH VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VCORE to VSS through about 9 pF of XCC and XCFF in under 1 us
 .ends error_amp

@@ -424,12 +424,26 @@ runs of the failing deck with the NMOS at 0.5 and 4 um wide, at 1 um long, and w
 4 um wide all failed the same way, on a Q1 unit with 'timestep too small'. The cause was not
 found, and psrr_wrong_state and psrr_nodeset stood on the pending list.
 
-Fix: the switch is a PMOS alone again, with its bulk on VDD, made 8 um wide instead of 2 um so that
-it still conducts with X near 1 V on the slow ramp. Scratch ngspice runs of the failing deck at tt
-(VB nodeset at 2.64 V) split the cases cleanly: the PMOS alone with its bulk on VDD held the point
-at 1, 2, 4 and 8 um, and so did the transmission gate without the pull-up on PB; every variant with
-an NMOS beside it, on either side of XRZ or on the OUT side of XCC, and the PMOS with its bulk on
-its source, lost it, while the VCORE nodeset alone held it in all of them. Why the NMOS or a
-bulk off VDD spoils the solve was not found. With the 8 um PMOS, `signoff sim` gave wrong_state
-at tt, ss_cold and ff_hot with no shift and no forced figure, slowramp at ss_cold in 130 s with
-2.12 mV of overshoot, and powerdown at ss_cold with 20.7 nA and a wake of 14.2 us.
+Scratch ngspice runs of the failing deck at tt (VB nodeset at 2.64 V) split the cases cleanly:
+the PMOS alone with its bulk on VDD held the point at 1, 2, 4 and 8 um, and so did the
+transmission gate once the pull-up on PB was removed; every variant with an NMOS beside the PMOS,
+on either side of XRZ or on the OUT side of XCC, and the PMOS with its bulk on its source, lost
+it, while the VCORE nodeset alone held it in all of them. Why the NMOS or a bulk off VDD spoils the
+solve was not found.
+
+The PMOS alone, 8 um wide, was tried first: `signoff sim` gave wrong_state at tt, ss_cold and
+ff_hot with no shift and no forced figure, and slowramp at ss_cold ran in 130 s with 2.12 mV of
+overshoot. But in CI (31ba769) the trim transients stopped with 'timestep too small' in Q1 at the
+end of the 10 us supply ramp, at ss_cold, at ff_hot and 27 C and in trim2 at tt, which the
+transmission gate had passed (CI of 365432d). Steps of up to 100 ns in place of 250 ns passed
+trim2 at tt but still stopped trim at ff_hot and 27 C and trim2 at ss_cold.
+
+Fix: the transmission gate stays, and the pull-up on PB goes. With VCAS pulled to VSS the
+cascodes stop Q3's leg too, so the PB diode carries no current and its copies carry only its
+leakage. In scratch and `signoff sim` runs of that circuit, wrong_state held at tt, ss_cold and
+ff_hot, slowramp at ss_cold ran in 120 s with 2.02 mV of overshoot, and powerdown gave 40.2 nA
+and a wake of 8.28 us at tt and 21.3 nA and 14.1 us at ss_cold. `signoff sim` of trim, trim2,
+powerdown and wrong_state at tt, ss_cold and ff_hot on that circuit met every row that CI runs
+(powerdown at ff_hot: 275.8 nA, 4.57 us). trim2 at ss_cold, which CI does not run (its row
+function_two_trims is at tt), stopped with 'timestep too small' in Q1 at 133 us, in the gain
+search, with this circuit and with the 8 um PMOS alike; that is not yet solved.
