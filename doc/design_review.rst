@@ -232,7 +232,7 @@ trim array extracted and every other block as schematic.
        collector, balance the collector leakage of Q2's larger array above 100 C. RT grew from
        58 to 68 units and V_TC went to 1.2041 V with the lower zero-TC VB. After both trims the
        TC is 1.77, 2.77 and 1.10 ppm/C at tt, ss_cold and ff_hot, with centred curvature of
-       1.31, 1.43 and 1.18 ppm/C (CI of 365432d). The lower VB* let the core loop ring on
+       1.31, 1.43 and 1.18 ppm/C (CI of 186854f). The lower VB* let the core loop ring on
        the slow supply ramp at ff_hot, so the buffer now waits for about 1.9 V of VDD
        (``doc/failures.md``).
      - tc2 prints the box TC, the band, the temperature of VREF's maximum and the centred
@@ -252,13 +252,13 @@ trim array extracted and every other block as schematic.
      - medium
      - The buffer's class-A output stage went from 40 to 36 uA, which pays for the replica's
        2.4 uA and its mirror. The detector of the level shifter is shared by all ten bits. The
-       macro draws 110.14 uA at tt (CI of 365432d). In power-down a series switch opens the start-up's
+       macro draws 110.14 uA at tt (CI of 186854f). In power-down a series switch opens the start-up's
        pull-up chain, and the detector's chain is eight devices of 0.3/40 um, which gives
-       39.5, 20.7 and 273.8 nA at tt, ss_cold and ff_hot (CI of 365432d). The longer chain lagged a 10 us
+       40.9, 21.8 and 275.8 nA at tt, ss_cold and ff_hot (CI of 186854f). The longer chain lagged a 10 us
        ramp and left the code latches unforced at 125 C, which raised the fast-ramp overshoot at
        ff_hot, so 0.2 pF from the detector's sense node to VDD lifts it with the supply. The
        error amplifier's nulling resistor is switched off in power-down so that XCC keeps its
-       charge, which brings the wake to 8.31, 14.22 and 4.64 us (CI of 365432d). The replica mirror's
+       charge, which brings the wake to 8.20, 14.05 and 4.57 us (CI of 186854f). The replica mirror's
        gate got no pull-up, because one lost the operating point from the high wrong state. The
        nulling resistor's switch is a transmission gate, and PB has no pull-up either: with
        one, the transmission gate lost that point again at tt (CI of 365432d), a 2 um PMOS
@@ -272,9 +272,10 @@ trim array extracted and every other block as schematic.
        corner: 10 held-out seeds at ss_cold reached 69.6 ppm/C.
      - high
      - The TC trim removes the process and mismatch slope at 27 C. After both trims the TC
-       over 10 seeds is 1.00 to 3.15 ppm/C at tt, 1.00 to 3.60 at ss_cold and 0.42 to 7.14 at ff_hot, and the band
-       at most 1.553 mV (CI of 365432d). With the gain trim alone the 10 seeds at tt give
-       4.09 to 28.62 ppm/C (CI of 365432d).
+       over 10 seeds is 0.85 to 4.44 ppm/C at tt, 1.32 to 4.58 at ss_cold and 0.42 to 7.61 at
+       ff_hot, and the band at most 1.670 mV (CI of 186854f); over 30 seeds at tt it is 0.52
+       to 6.99 ppm/C (``make mismatch`` on d9b39b4). With the gain trim alone the 10 seeds at
+       tt give 3.21 to 28.51 ppm/C (CI of 186854f).
      - tc_two_trims_mismatch over 10 seeds at tt, ss_cold and ff_hot, and ``make mismatch``,
        which also records the five-step TC over 10 seeds at ss and ff.
 

@@ -49,16 +49,14 @@ that array as extracted from its layout.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of revision 365432d, which ran
-`signoff run` on both configurations. trim_array ended in `SIGNOFF PASS` and heron_trim in
-`SIGNOFF FAIL`: the wrong-state bench lost the operating point from the high nodeset at tt, so
-psrr_wrong_state and psrr_nodeset gave no value (`doc/failures.md`). Every other row was met, all
-six planted faults were caught, and the unit tests passed (222). The run took 48 minutes on 8
-cores, over the 30 minutes aimed at, because the powerdown benches run last at about 5 minutes
-each and the power-down fault reruns one. One operating point of the whole macro from scratch
-takes about 1,500 Newton iterations, about 10 s on one thread at tt with KLU (ngspice `rusage` in
-a scratch run of the codepoint deck), and each TC-code step about as many, so the 33 runs of tc2
-and the TC-code tables are most of CI (see `doc/failures.md`, slow DC solutions). The corners are
+Every figure below comes from one run of `.ci/run` in a clean clone of revision 186854f, which ran
+`signoff run` on both configurations. Both ended in `SIGNOFF PASS`: every row was met, all six
+planted faults were caught, and the unit tests passed (222). The run took 44 minutes (2,618 s) on
+8 cores, 38.5 of them in heron_trim's rows and 4.2 in its faults, over the 30 minutes aimed at.
+One operating point of the whole macro from scratch takes about 1,500 Newton iterations, about
+20 s on one thread at tt with KLU (ngspice `rusage` in a scratch run of the psrr deck), and each
+TC-code step about as many, so the 33 runs of tc2 and the TC-code tables are most of CI (see
+`doc/failures.md`, slow DC solutions and CI at 48 minutes). The corners are
 tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 125 C). In the source column, "macro"
 means the whole macro with the trim array extracted from its drawn layout (capacitance only) and
 the core, TC trim, error amplifier, start-up, level shifter and buffer as schematics with estimated
@@ -70,18 +68,18 @@ wire loads. "RTL on the model" is the controller in Icarus around the real-numbe
 |---|---|---|---|---|---|---|
 | function_tt | VREF after the controller's search, whole macro | 1.197 to 1.203 V | macro | 1.20081 |  |  |
 | function_corners | VREF after the search at each corner | 1.197 to 1.203 V | macro | 1.20081 | 1.19909 | 1.20064 |
-| trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | macro | 1.20009 | 1.19926 | 1.20079 |
-| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | macro | 1.19908 to 1.20105 |  |  |
+| trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | macro | 1.20081 | 1.20111 | 1.20022 |
+| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | macro | 1.19900 to 1.20114 |  |  |
 | trim_step | mean trim step | 2.0 to 3.0 mV | macro | 2.505 |  |  |
 | trim_span | span margin around 1.200 V | 0 mV or more | macro | 35.52 | 29.93 | 34.22 |
 | dnl | largest DNL | 0.5 LSB or less | macro | 0.0643 | 0.0644 | 0.0643 |
 | monotonic | smallest step | 0 mV or more | macro | 2.353 | 2.364 | 2.338 |
 | tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | macro | 1.77 | 26.48 | 17.18 |
-| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 4.09 to 28.62 |  |  |
+| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 3.21 to 28.51 |  |  |
 | psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | macro | 71.68 | 64.57 | 89.75 |
 | settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | macro | 15.06 | 22.59 | 12.15 |
 | overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | macro | 0.0000 | 0.0000 | 0.000 |
-| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 3.287 | 2.025 | 3.015 |
+| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 3.284 | 2.025 | 3.015 |
 | startup_off | start-up injection once settled | 100 nA or less | macro | 6.2e-23 | 1.0e-31 | 2.0e-15 |
 | startup_recover | recovery from forced wrong states, worst | 50 us or less | macro | 8.67 | 15.66 | 4.68 |
 | vce_max | highest npn13G2 VCE during the ramp | 1.4 V or less | macro | 0.763 | 0.823 | 0.686 |
@@ -96,27 +94,28 @@ wire loads. "RTL on the model" is the controller in Icarus around the real-numbe
 | flow_routed | violations after detailed routing | 0 | routed controller | 0 |  |  |
 | flow_slack_slow | worst slack, slow corner, 5% derate | 0 ns or more | routed controller | 0.267 |  |  |
 | flow_slack_fast | worst slack, fast corner, 5% derate | 0 ns or more | routed controller | 0.113 |  |  |
-| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | macro | no value |  |  |
-| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | macro | no value |  |  |
+| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | macro | 0 |  |  |
+| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | macro | 0.00 |  |  |
 | tc_stretch | box TC (stretch) | 30 ppm/C or less | macro | 1.77 | 26.48 | 17.18 |
 | noise_stretch | output noise, 10 Hz to 100 kHz (stretch) | 40 uVrms or less | macro | 34.65 |  |  |
 | controller_two_trims | final gain and TC codes searched and checked | 64 or more | RTL on the model | 64 |  |  |
-| function_two_trims | VREF after the TC search and the gain search, whole macro | 1.197 to 1.203 V | macro | 1.20054 |  |  |
+| function_two_trims | VREF after the TC search and the gain search, whole macro | 1.197 to 1.203 V | macro | 1.20081 |  |  |
 | model_tc_agreement | largest model error over the 32 TC codes at gain code 16 | 1 mV or less | model against macro | 0.0009 |  |  |
 | ea_offset | error amplifier input offset, 10 mismatch seeds at tt | -2.1 to 2.1 mV | amplifier | -1.123 to 1.053 |  |  |
 | cascode_bias_margin | XMPCAS VDS - VDSAT at TC code 31 | 0.1 V or more | macro | 0.941 | 0.398 | 1.076 |
 | supply_two_trims | supply current with both trims | 113.82 uA or less | macro | 110.14 |  |  |
 | tc_two_trims | box TC after both trims | 15 ppm/C or less | macro | 1.77 | 2.77 | 1.10 |
-| tc_two_trims_mismatch | the same TC, 10 mismatch seeds at each corner | 15 ppm/C or less | macro | 1.00 to 3.15 | 1.00 to 3.60 | 0.42 to 7.14 |
+| tc_two_trims_mismatch | the same TC, 10 mismatch seeds at each corner | 15 ppm/C or less | macro | 0.85 to 4.44 | 1.32 to 4.58 | 0.42 to 7.61 |
 | vref_band | largest VREF - 1.200 V, -40 to 125 C, after both trims | 3.6 mV or less | macro | 1.043 | 1.101 | 1.348 |
-| vref_band_mismatch | the same band, 10 mismatch seeds at each corner | 3.6 mV or less | macro | 0.178 to 1.304 | 0.288 to 1.553 | 0.427 to 1.366 |
+| vref_band_mismatch | the same band, 10 mismatch seeds at each corner | 3.6 mV or less | macro | 0.282 to 1.582 | 0.414 to 1.670 | 0.464 to 1.193 |
 | tc_code_monotonic | smallest VREF step over the 32 TC codes | 0 mV or more | macro | 1.885 | 1.882 | 1.887 |
+| tc_code_monotonic_tt | the same step at tt, the row that the TC-tap fault reruns | 0 mV or more | macro | 1.885 |  |  |
 | tc_two_trims_stretch | box TC after both trims (stretch) | 6 ppm/C or less | macro | 1.77 |  |  |
-| pd_current_tt | current from VDD and VDDD in power-down, from a transient | 100 nA or less | macro | 39.5 |  |  |
-| pd_current | the same current at every corner | 1 uA or less | macro | 39.5 | 20.7 | 273.8 |
-| pd_vref | VREF in power-down | 10 mV or less | macro | 0.024 | 0.021 | 0.045 |
-| wake_settle | PD falling until VREF stays within 1.2 mV of its final value | 50 us or less | macro | 8.31 | 14.22 | 4.64 |
-| wake_overshoot | VREF above its final value after the wake | 12 mV or less | macro | 0.000 | 0.000 | 0.012 |
+| pd_current_tt | current from VDD and VDDD in power-down, from a transient | 100 nA or less | macro | 40.9 |  |  |
+| pd_current | the same current at every corner | 1 uA or less | macro | 40.9 | 21.8 | 275.8 |
+| pd_vref | VREF in power-down | 10 mV or less | macro | 0.036 | 0.033 | 0.061 |
+| wake_settle | PD falling until VREF stays within 1.2 mV of its final value | 50 us or less | macro | 8.20 | 14.05 | 4.57 |
+| wake_overshoot | VREF above its final value after the wake | 12 mV or less | macro | 0.000 | 0.000 | 0.018 |
 
 The drawn array alone is judged by `signoff run signoff/trim_array.toml` on its extracted netlist,
 which also runs the kit's DRC (no violation) and LVS (688 devices and 14 ports match).
@@ -144,8 +143,8 @@ TC step and V_TC. The curve now bends up slightly, so VREF's maximum sits at 125
 zero_slope_c). The production threshold V_TC is 1.2041 V. With the gain trim alone the TC is
 26.5 ppm/C at ss_cold.
 
-In power-down the macro draws 39.5 nA at tt and at most 274 nA over the corners, with VREF
-within 0.04 mV of VSS, and after PD falls VREF settles within 1.2 mV in at most 14.2 us. The
+In power-down the macro draws 40.9 nA at tt and at most 276 nA over the corners, with VREF
+within 0.07 mV of VSS, and after PD falls VREF settles within 1.2 mV in at most 14.1 us. The
 buffer's headroom replica holds VREF at VSS until VDD reaches about 1.9 V, because the corrected
 core's lower VB lets the core loop ring on a slow ramp below that (`doc/failures.md`).
 
@@ -153,16 +152,17 @@ Six planted faults are caught, each by its row: crossed level-shifter outputs of
 (monotonic), swapped true and complement outputs of bit 0 (model_agreement), a fuse register that
 takes the trial code before its last clear (controller_bench), two tap wires of a TC tap tree
 crossed (tc_code_monotonic), the start-up pull-up's power-down switch held on (pd_current_tt),
-and two tap wires swapped in the layout script (LVS of the array). `signoff/pending` holds
-psrr_wrong_state and psrr_nodeset, which gave no value in this run.
+and two tap wires swapped in the layout script (LVS of the array). The TC-tap fault reruns
+tcsteps at tt alone, through the row tc_code_monotonic_tt. `signoff/pending` is empty.
 
 The crossings of the ranges are recorded in `doc/crossings.md`, from `make crossings` on revision
-814f4cc, which has the curvature correction but not yet the power-down switches. Every row was
-met at all eight crossings, with the cascode-bias margin at least 154 mV. The TC over mismatch in
-`doc/mismatch.md` comes from `make mismatch` on revision 532534b, before both changes (after both
-trims, 6.82 to 11.27 ppm/C and a band of at most 2.888 mV over 30 seeds at tt). Neither record
-was rerun on the circuit that CI ran. CI's own mismatch rows (10 seeds at each corner) are in the
-table above.
+d9b39b4. Every row was met at all eight crossings, with the cascode-bias margin at least 155 mV.
+The TC over mismatch in `doc/mismatch.md` comes from `make mismatch` on the same revision (after
+both trims, 0.52 to 6.99 ppm/C and a band of at most 1.855 mV over 30 seeds at tt). The circuit
+of d9b39b4 differs from the one that CI ran only in two power-down switches: an 8 um PMOS alone
+where the nulling resistor now has a transmission gate, both conducting in operation in series
+with its 64 kOhm, and a pull-up on PB that is off in operation. Neither record was rerun on the
+final circuit. CI's own mismatch rows (10 seeds at each corner) are in the table above.
 
 ## Layout
 
@@ -187,8 +187,8 @@ You need the tools that this machine provides: `signoff` (the project's sign-off
 (used by `signoff` for LVS and extraction), Icarus Verilog, Yosys, OpenROAD and OpenSTA (`sta`)
 with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with matplotlib
 for the plots, awk and make. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
-`SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which now
-holds the two wrong-state rows. A stretch row gates nothing.
+`SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which is
+empty now. A stretch row gates nothing.
 
 The main job draws the trim array and trims the whole macro at typical, with the controller in
 Icarus through d_cosim, printing the code and VREF:

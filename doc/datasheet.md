@@ -117,18 +117,18 @@ fast Liberty.
 |---|---|---|---|---|---|---|
 | function_tt | VREF after the controller's search, whole macro | 1.197 to 1.203 V | macro | 1.20081 |  |  |
 | function_corners | VREF after the search at each corner | 1.197 to 1.203 V | macro | 1.20081 | 1.19909 | 1.20064 |
-| trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | macro | 1.20009 | 1.19926 | 1.20079 |
-| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | macro | 1.19908 to 1.20105 |  |  |
+| trimmed_27c | VREF after the search at 27 C, each process corner | 1.197 to 1.203 V | macro | 1.20081 | 1.20111 | 1.20022 |
+| trimmed_mismatch | VREF after the search rule, 10 mismatch seeds at tt | 1.197 to 1.203 V | macro | 1.19900 to 1.20114 |  |  |
 | trim_step | mean trim step | 2.0 to 3.0 mV | macro | 2.505 |  |  |
 | trim_span | span margin around 1.200 V | 0 mV or more | macro | 35.52 | 29.93 | 34.22 |
 | dnl | largest DNL | 0.5 LSB or less | macro | 0.0643 | 0.0644 | 0.0643 |
 | monotonic | smallest step | 0 mV or more | macro | 2.353 | 2.364 | 2.338 |
 | tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | macro | 1.77 | 26.48 | 17.18 |
-| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 4.09 to 28.62 |  |  |
+| tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 3.21 to 28.51 |  |  |
 | psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | macro | 71.68 | 64.57 | 89.75 |
 | settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | macro | 15.06 | 22.59 | 12.15 |
 | overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | macro | 0.0000 | 0.0000 | 0.000 |
-| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 3.287 | 2.025 | 3.015 |
+| overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 3.284 | 2.025 | 3.015 |
 | startup_off | start-up injection once settled | 100 nA or less | macro | 6.2e-23 | 1.0e-31 | 2.0e-15 |
 | startup_recover | recovery from forced wrong states, worst | 50 us or less | macro | 8.67 | 15.66 | 4.68 |
 | vce_max | highest npn13G2 VCE during the ramp | 1.4 V or less | macro | 0.763 | 0.823 | 0.686 |
@@ -143,27 +143,28 @@ fast Liberty.
 | flow_routed | violations after detailed routing | 0 | routed controller | 0 |  |  |
 | flow_slack_slow | worst slack, slow corner, 5% derate | 0 ns or more | routed controller | 0.267 |  |  |
 | flow_slack_fast | worst slack, fast corner, 5% derate | 0 ns or more | routed controller | 0.113 |  |  |
-| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | macro | no value |  |  |
-| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | macro | no value |  |  |
+| psrr_wrong_state | psrr runs held in a wrong state that print a figure | 0 | macro | 0 |  |  |
+| psrr_nodeset | psrr change when the operating point starts in a wrong state | 0.1 dB or less | macro | 0.00 |  |  |
 | tc_stretch | box TC (stretch) | 30 ppm/C or less | macro | 1.77 | 26.48 | 17.18 |
 | noise_stretch | output noise, 10 Hz to 100 kHz (stretch) | 40 uVrms or less | macro | 34.65 |  |  |
 | controller_two_trims | final gain and TC codes searched and checked | 64 or more | RTL on the model | 64 |  |  |
-| function_two_trims | VREF after the TC search and the gain search, whole macro | 1.197 to 1.203 V | macro | 1.20054 |  |  |
+| function_two_trims | VREF after the TC search and the gain search, whole macro | 1.197 to 1.203 V | macro | 1.20081 |  |  |
 | model_tc_agreement | largest model error over the 32 TC codes at gain code 16 | 1 mV or less | model against macro | 0.0009 |  |  |
 | ea_offset | error amplifier input offset, 10 mismatch seeds at tt | -2.1 to 2.1 mV | amplifier | -1.123 to 1.053 |  |  |
 | cascode_bias_margin | XMPCAS VDS - VDSAT at TC code 31 | 0.1 V or more | macro | 0.941 | 0.398 | 1.076 |
 | supply_two_trims | supply current with both trims | 113.82 uA or less | macro | 110.14 |  |  |
 | tc_two_trims | box TC after both trims | 15 ppm/C or less | macro | 1.77 | 2.77 | 1.10 |
-| tc_two_trims_mismatch | the same TC, 10 mismatch seeds at each corner | 15 ppm/C or less | macro | 1.00 to 3.15 | 1.00 to 3.60 | 0.42 to 7.14 |
+| tc_two_trims_mismatch | the same TC, 10 mismatch seeds at each corner | 15 ppm/C or less | macro | 0.85 to 4.44 | 1.32 to 4.58 | 0.42 to 7.61 |
 | vref_band | largest VREF - 1.200 V, -40 to 125 C, after both trims | 3.6 mV or less | macro | 1.043 | 1.101 | 1.348 |
-| vref_band_mismatch | the same band, 10 mismatch seeds at each corner | 3.6 mV or less | macro | 0.178 to 1.304 | 0.288 to 1.553 | 0.427 to 1.366 |
+| vref_band_mismatch | the same band, 10 mismatch seeds at each corner | 3.6 mV or less | macro | 0.282 to 1.582 | 0.414 to 1.670 | 0.464 to 1.193 |
 | tc_code_monotonic | smallest VREF step over the 32 TC codes | 0 mV or more | macro | 1.885 | 1.882 | 1.887 |
+| tc_code_monotonic_tt | the same step at tt, the row that the TC-tap fault reruns | 0 mV or more | macro | 1.885 |  |  |
 | tc_two_trims_stretch | box TC after both trims (stretch) | 6 ppm/C or less | macro | 1.77 |  |  |
-| pd_current_tt | current from VDD and VDDD in power-down, from a transient | 100 nA or less | macro | 39.5 |  |  |
-| pd_current | the same current at every corner | 1 uA or less | macro | 39.5 | 20.7 | 273.8 |
-| pd_vref | VREF in power-down | 10 mV or less | macro | 0.024 | 0.021 | 0.045 |
-| wake_settle | PD falling until VREF stays within 1.2 mV of its final value | 50 us or less | macro | 8.31 | 14.22 | 4.64 |
-| wake_overshoot | VREF above its final value after the wake | 12 mV or less | macro | 0.000 | 0.000 | 0.012 |
+| pd_current_tt | current from VDD and VDDD in power-down, from a transient | 100 nA or less | macro | 40.9 |  |  |
+| pd_current | the same current at every corner | 1 uA or less | macro | 40.9 | 21.8 | 275.8 |
+| pd_vref | VREF in power-down | 10 mV or less | macro | 0.036 | 0.033 | 0.061 |
+| wake_settle | PD falling until VREF stays within 1.2 mV of its final value | 50 us or less | macro | 8.20 | 14.05 | 4.57 |
+| wake_overshoot | VREF above its final value after the wake | 12 mV or less | macro | 0.000 | 0.000 | 0.018 |
 | array_dnl | largest DNL of the tap voltage over the 32 codes | 0.5 LSB or less | extracted array | 0.0043 | 0.0022 | 0.0020 |
 | own_lub | N+ area outside NWell beyond 20 um of a substrate tie | 0 | drawn array | 0 |  |  |
 | own_wide_spacing | wide-metal spacing faults | 0 | drawn array | 0 |  |  |
@@ -181,10 +182,10 @@ cuts it off once VB is high. The recovery from the forced wrong states in a tran
 
 After both trims the box TC is 1.77, 2.77 and 1.10 ppm/C at tt, ss_cold and ff_hot, and
 VREF stays within 1.35 mV of 1.200 V from -40 to 125 C. Over 10 mismatch seeds at each corner
-the TC is at most 7.14 ppm/C and the band at most 1.553 mV. The silicided end of R1 cancels
+the TC is at most 7.61 ppm/C and the band at most 1.670 mV. The silicided end of R1 cancels
 most of the core's curvature, and the centred curvature left is 1.31, 1.43 and 1.18 ppm/C.
 With the gain trim alone (TC code 16) the TC is 1.8, 26.5 and 17.2 ppm/C at the three
-corners, and 4.09 to 28.62 ppm/C over 10 seeds at tt. A part that must meet the TC limit
+corners, and 3.21 to 28.51 ppm/C over 10 seeds at tt. A part that must meet the TC limit
 with margin at the slow corner should take both trims.
 
 ## Typical curves
@@ -291,8 +292,8 @@ PD high for 30 us. A much longer power-down at 125 C can let that charge leak aw
 then takes longer. This was not simulated.
 
 The rows of the power-down mode are in the table under Electrical characteristics. In power-down
-the macro draws 39.5 nA at tt and at most 274 nA at ff_hot, VREF stays within 0.04 mV of VSS, and
-VREF is back within 1.2 mV of its final value 14.2 us after PD falls at worst (ss_cold).
+the macro draws 40.9 nA at tt and at most 276 nA at ff_hot, VREF stays within 0.07 mV of VSS, and
+VREF is back within 1.2 mV of its final value 14.1 us after PD falls at worst (ss_cold).
 
 A PD cycle at tt, from the powerdown bench, with the supply current on the right-hand axis:
 
@@ -307,9 +308,11 @@ was decided as it would have been without the power-down, and the search ended a
 bit, because VREF is still rising. A code that changes while PD is high takes effect at the wake.
 Code 16 stepped to 0 in power-down settled 7.9 us after the wake at 1.1645 V, and a step from 0
 to 31 followed 1 us later by a power-down settled 8.7 us after the wake at 1.2421 V, neither with
-any overshoot (`benches/pd_codestep.sp` at tt). Both runs used `signoff sim` at tt on revision
-2bdfd94 (pd_codestep with the truncation-error setting of the current deck, in a scratch run of
-that revision's deck), with the trim array extracted and the other blocks as schematics.
+any overshoot (`benches/pd_codestep.sp` at tt). pd_search ran by `signoff sim` at tt on revision
+2bdfd94, and pd_codestep as a scratch ngspice run of that revision's deck with the
+truncation-error setting of the current deck, with the trim array extracted and the other blocks
+as schematics. That circuit had the earlier power-down switches at the nulling resistor and on PB
+(see Where the figures come from), and neither run was repeated on the final one.
 
 ## Real-number model
 
@@ -364,18 +367,19 @@ controller's testbench uses them.
 ## Where the figures come from
 
 The electrical table, the model fit and the plots come from `.ci/run` in a clean clone of
-revision 365432d, which ran `make test` (the unit tests, then `signoff run` on
+revision 186854f, which ran `make test` (the unit tests, then `signoff run` on
 `signoff/trim_array.toml` and `signoff/heron_trim.toml`) and then `make plots` on the same runs.
-trim_array ended in `SIGNOFF PASS` and heron_trim in `SIGNOFF FAIL`, because the wrong-state
-bench at tt gave no value for psrr_wrong_state and psrr_nodeset, whose entries in the table are
-given as no value. The plots above are copies of that run's `build/plots`, drawn by
+Both ended in `SIGNOFF PASS`. The plots above are copies of that run's `build/plots`, drawn by
 `scripts/plot_datasheet.py` from the tables that the tc, tc2, model, startup, powerdown, psrr
 and noise benches leave in `build/signoff/heron_trim/spec`.
 
 The settling times of code steps are not rows and CI does not run their benches. They come from
 `signoff sim signoff/heron_trim.toml codestep` and `tccodestep` at tt, ss_cold and ff_hot on
-revision 2bdfd94, whose circuit is that of d9b39b4 (extracted array, other blocks schematic). The
-runs with PD toggled under Power-down are named there.
+revision 2bdfd94, whose circuit is that of d9b39b4 (extracted array, other blocks schematic). That
+circuit differs from the final one only in two power-down switches: an 8 um PMOS alone where the
+nulling resistor now has a transmission gate, both conducting in operation in series with its
+64 kOhm, and a pull-up on PB that is off in operation. The runs with PD toggled under Power-down
+are named there, and were made on the same circuit.
 
 V_TC comes from transistor runs of the TC search at tt, ss and ff, each at its corner's supply,
 on the schematic of the curvature-corrected core.
