@@ -273,8 +273,8 @@ trim array extracted and every other block as schematic.
      - high
      - The TC trim removes the process and mismatch slope at 27 C. After both trims the TC
        over 10 seeds is 0.85 to 4.44 ppm/C at tt, 1.32 to 4.58 at ss_cold and 0.42 to 7.61 at
-       ff_hot, and the band at most 1.670 mV (CI of 186854f); over 30 seeds at tt it is 0.52
-       to 6.99 ppm/C (``make mismatch`` on d9b39b4). With the gain trim alone the 10 seeds at
+       ff_hot, and the band at most 1.670 mV (CI of 186854f); over 30 seeds at tt it is 0.45
+       to 6.67 ppm/C (``make mismatch`` on de8e68b). With the gain trim alone the 10 seeds at
        tt give 3.21 to 28.51 ppm/C (CI of 186854f).
      - tc_two_trims_mismatch over 10 seeds at tt, ss_cold and ff_hot, and ``make mismatch``,
        which also records the five-step TC over 10 seeds at ss and ff.
@@ -282,8 +282,8 @@ trim array extracted and every other block as schematic.
 The cascode-bias source had 41 mV above saturation at ss, 125 C and 2.7 V, and TC code 31 lifts
 VCAS further. The bias stack now steps 1.2 times the bias leg's emitter voltage in place of 1.5
 times. The core bench prints the margin at code 31 (row cascode_bias_margin, 100 mV or more at
-every corner) and ``doc/crossings.md`` gives it at the crossings, where the least is 154 mV at
-ss, 125 C and 2.7 V (revision 814f4cc).
+every corner) and ``doc/crossings.md`` gives it at the crossings, where the least is 155 mV at
+ss, 125 C and 2.7 V (revision de8e68b).
 
 Error amplifier offset over 10 seeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -156,13 +156,11 @@ and two tap wires swapped in the layout script (LVS of the array). The TC-tap fa
 tcsteps at tt alone, through the row tc_code_monotonic_tt. `signoff/pending` is empty.
 
 The crossings of the ranges are recorded in `doc/crossings.md`, from `make crossings` on revision
-d9b39b4. Every row was met at all eight crossings, with the cascode-bias margin at least 155 mV.
-The TC over mismatch in `doc/mismatch.md` comes from `make mismatch` on the same revision (after
-both trims, 0.52 to 6.99 ppm/C and a band of at most 1.855 mV over 30 seeds at tt). The circuit
-of d9b39b4 differs from the one that CI ran only in two power-down switches: an 8 um PMOS alone
-where the nulling resistor now has a transmission gate, both conducting in operation in series
-with its 64 kOhm, and a pull-up on PB that is off in operation. Neither record was rerun on the
-final circuit. CI's own mismatch rows (10 seeds at each corner) are in the table above.
+de8e68b, whose circuit is the one that CI ran. Every row was met at all eight crossings, with the
+cascode-bias margin at least 155 mV. The TC over mismatch in `doc/mismatch.md` comes from
+`make mismatch` on the same revision (after both trims, 0.45 to 6.67 ppm/C and a band of at most
+1.942 mV over 30 seeds at tt). CI's own mismatch rows (10 seeds at each corner) are in the table
+above.
 
 ## Layout
 
