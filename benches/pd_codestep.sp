@@ -5,7 +5,8 @@ Vddd vddd 0 {vddd}
 
 * Tighter charge and truncation-error tolerances for the wakes: with the defaults the transient
 * stopped at the first wake, and with trtol=1, as in the power-down bench, at the step from code 0
-* to 31 (scratch runs of this deck at tt on d9b39b4); trtol=3 ran to the end
+* to 31 (scratch runs of this deck at tt on 2bdfd94, whose error amplifier had an 8 um PMOS
+* switch at XRZ); trtol=3 ran to the end
 .option chgtol=1e-16
 .options trtol=3
 

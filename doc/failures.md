@@ -263,6 +263,13 @@ loaded machine: 267 s on 764acb5 against 307 s), so the circuit's growth was not
   13 ms. A DC step of the TC code solved at once with ideal level-shifter outputs and with the TC
   trees removed, and fell back with both in, as the section on slow DC solutions found.
 
+## PD toggled around a code step stops the transient
+The pd_codestep deck (PD around code steps, outside CI) stopped with 'timestep too small' at a
+leakage dummy on Q1's collector, 9 ns after the step from code 0 to 31 with trtol=1, the power-down
+bench's setting (`signoff sim` at tt on 2bdfd94). With the default tolerances it stopped at the
+first wake instead, and with trtol=3 it ran to the end (scratch ngspice runs of that deck). The
+deck now sets trtol=3. The cause was not found, and the deck was not rerun on the final circuit.
+
 ## Core-loop margin lost to the larger input pair
 With the 80u/5u pair and the 8u/8u mirror the core loop's margin fell from 82.7 to 67.5 degrees at
 ff_hot, and to 63.1 degrees on the tapped loads (core_loop runs, schematic). The gate load behind
