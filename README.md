@@ -77,11 +77,11 @@ wire loads. "RTL on the model" is the controller in Icarus around the real-numbe
 | tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | macro | 1.77 | 26.48 | 17.18 |
 | tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 3.21 to 28.51 |  |  |
 | psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | macro | 71.68 | 64.57 | 89.75 |
-| settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | macro | 15.06 | 22.59 | 12.15 |
+| settle | settling after a 10 us ramp, VDDD 20 us late, both codes at 16 | 50 us or less | macro | 15.06 | 22.59 | 12.15 |
 | overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | macro | 0.0000 | 0.0000 | 0.000 |
 | overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 3.284 | 2.025 | 3.015 |
 | startup_off | start-up injection once settled | 100 nA or less | macro | 6.2e-23 | 1.0e-31 | 2.0e-15 |
-| startup_recover | recovery from forced wrong states, worst | 50 us or less | macro | 8.67 | 15.66 | 4.68 |
+| startup_recover | recovery from VCORE forced to VDD and from the zero state, worst | 50 us or less | macro | 8.67 | 15.66 | 4.68 |
 | vce_max | highest npn13G2 VCE during the ramp | 1.4 V or less | macro | 0.763 | 0.823 | 0.686 |
 | startup_slow | settling after the end of a 1 ms ramp | 50 us or less | macro | 0.00 | 0.00 | 0.00 |
 | buffer_pm | buffer phase margin, 100 pF | 55 deg or more | macro | 81.16 | 81.69 | 80.39 |

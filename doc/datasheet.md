@@ -126,11 +126,11 @@ fast Liberty.
 | tc | box TC, -40 to 125 C, at the code found at 27 C | 60 ppm/C or less | macro | 1.77 | 26.48 | 17.18 |
 | tc_mismatch | the same TC, 10 mismatch seeds at tt | 60 ppm/C or less | macro | 3.21 to 28.51 |  |  |
 | psrr | rejection from VDD at 1 kHz, 100 pF | 50 dB or more | macro | 71.68 | 64.57 | 89.75 |
-| settle | settling after a 10 us ramp, VDDD 20 us late | 50 us or less | macro | 15.06 | 22.59 | 12.15 |
+| settle | settling after a 10 us ramp, VDDD 20 us late, both codes at 16 | 50 us or less | macro | 15.06 | 22.59 | 12.15 |
 | overshoot_fast_ramp | VREF above its final value, 10 us ramp | 12 mV or less | macro | 0.0000 | 0.0000 | 0.000 |
 | overshoot_slow_ramp | VREF above its final value, 1 ms ramp | 12 mV or less | macro | 3.284 | 2.025 | 3.015 |
 | startup_off | start-up injection once settled | 100 nA or less | macro | 6.2e-23 | 1.0e-31 | 2.0e-15 |
-| startup_recover | recovery from forced wrong states, worst | 50 us or less | macro | 8.67 | 15.66 | 4.68 |
+| startup_recover | recovery from VCORE forced to VDD and from the zero state, worst | 50 us or less | macro | 8.67 | 15.66 | 4.68 |
 | vce_max | highest npn13G2 VCE during the ramp | 1.4 V or less | macro | 0.763 | 0.823 | 0.686 |
 | startup_slow | settling after the end of a 1 ms ramp | 50 us or less | macro | 0.00 | 0.00 | 0.00 |
 | buffer_pm | buffer phase margin, 100 pF | 55 deg or more | macro | 81.16 | 81.69 | 80.39 |
@@ -177,8 +177,9 @@ The noise is an estimate from .noise. Supply current includes the trim pins' VDD
 
 The operating point solved from VCORE at VDD and VB at 0.8 VDD gives the same psrr as the plain one
 (psrr_nodeset), because the base-current replica returns its current through a series diode that
-cuts it off once VB is high. The recovery from the forced wrong states in a transient
-(startup_recover) is met at every corner.
+cuts it off once VB is high. The recovery from VCORE at VDD and from the zero state
+(startup_recover) is met at every corner. Released with VCORE at VSS and the bias running, VREF
+fails the row's 50 us at ss_cold.
 
 After both trims the box TC is 1.77, 2.77 and 1.10 ppm/C at tt, ss_cold and ff_hot, and
 VREF stays within 1.35 mV of 1.200 V from -40 to 125 C. Over 10 mismatch seeds at each corner
@@ -203,7 +204,7 @@ VREF against code at tt, transistors and the real-number model:
 
 ![VREF against code](plots/vref_code.png)
 
-Start-up from a 10 us VDD ramp at tt, with VDDD 20 us late:
+Start-up from a 10 us VDD ramp at tt, with VDDD 20 us late and both codes at 16:
 
 ![start-up](plots/startup.png)
 
@@ -236,8 +237,9 @@ product, the same for every part, and the tester must hold it to 0.3 mV, because
 error turns into about 2.8 ppm/C on every part. The second threshold is the 1.200 V target plus
 half a gain step, as in the gain-only procedure below.
 
-1. Apply VDD (2.7 to 3.6 V) first, then VDDD. The macro starts on its own and settles within
-   50 us of the VDD ramp.
+1. Apply VDD (2.7 to 3.6 V) first, then VDDD. The macro starts on its own and settles at its
+   code-16 value within 50 us of the VDD ramp. VREF moves to the codes on the pins only once
+   VDDD is present.
 2. Hold rst_n low, with start low, and run clk. After reset both codes follow stored. On a part
    whose unprogrammed fuses read 0 both codes are 0, and VREF sits near 1.13 V.
 3. Set the threshold to V_TC and phase to 1. Keep cmp driven from the comparator: 1 while VREF is
